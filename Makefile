@@ -30,4 +30,4 @@ signoff: all
 clean:
 	rm -rf build spec
 
-include mk/*.mk
+include $(wildcard mk/*.mk)
