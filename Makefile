@@ -4,24 +4,38 @@ SHELL := /bin/bash
 export PDK := ihp-sg13g2
 CONFIG := signoff/krimo.toml
 CORNER ?= tt
+BENCH ?= dc
 
 CELLS := $(basename $(notdir $(wildcard xschem/krimo_*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic test run sim signoff clean
+# Debian packages the build and tests use; the EDA tools come with the machine
+PACKAGES := tcl tcllib make patch g++ rsync
+
+.PHONY: all deps netlists logic test run sim signoff clean
 
 all: netlists logic
+
+deps:
+	@missing=$$(for package in $(PACKAGES); do dpkg -s $$package >/dev/null 2>&1 || echo $$package; done); \
+	if [ -n "$$missing" ]; then apt-get update -qq && apt-get install -y -qq $$missing; fi
+	@for tool in ngspice xschem verilator iverilog signoff tclsh; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 netlists: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $< $@
 
-# one bench at one corner while designing: make sim BENCH=dc
+# the main job: the whole macro at tt on the default input
+run: deps all
+	signoff sim $(CONFIG) dc --corner tt
+
+# one bench at one corner while designing: make sim BENCH=ota1 CORNER=slow_hot
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test:
+test: deps all
 	tclsh tests/all.tcl
 
 signoff: all

@@ -1,0 +1,38 @@
+Krimo whole macro: DC transfer from power-on with en high
+
+.include ../spice/krimo.spice
+.param vin=1.0 vcm_in=1.25
+
+* supplies ramp from zero, en follows DVDD
+vavdd avdd 0 PWL(0 0 1u {vdd})
+vdvdd dvdd 0 PWL(0 0 1u {dvdd})
+vvref vref 0 PWL(0 0 1u {vref})
+ven ens 0 PWL(0 0 1u {dvdd})
+ren ens en 100
+
+* 16 MHz clock with 1 ns edges
+vclk clks 0 PULSE(0 {dvdd} 20n 1n 1n 30.25n 62.5n)
+rclk clks clk 50
+
+* DC input, 10 ohm per side
+vinp inps 0 {vcm_in + vin/2}
+rinp inps inp 10
+vinn inns 0 {vcm_in - vin/2}
+rinn inns inn 10
+vvin vinref 0 {vin}
+rvin vinref 0 1meg
+
+xdut inp inn outp outn en clk avdd dvdd vref 0 krimo
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+.control
+save v(outp) v(outn) v(vref) v(avdd) v(dvdd) v(vinref) i(vavdd) i(vdvdd) i(vvref)
++ v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+tran 1n 16u 0 2n
+let power = -(v(avdd)*i(vavdd) + v(dvdd)*i(vdvdd) + v(vref)*i(vvref))
+set wr_singlescale
+set wr_vecnames
+wrdata dc.dat v(outp) v(outn) v(vref) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) power v(vinref)
+.endc
+.end

@@ -1,0 +1,41 @@
+Krimo whole macro: power-down current after running
+
+.include ../spice/krimo.spice
+.param vcm_in=1.5
+
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vvref vref 0 {vref}
+
+* run, then en falls at 8 us; the clock keeps running
+ven ens 0 PWL(0 0 0.5u 0 0.502u {dvdd} 8u {dvdd} 8.002u 0)
+ren ens en 100
+
+vclk clks 0 PULSE(0 {dvdd} 20n 1n 1n 30.25n 62.5n)
+rclk clks clk 50
+
+* zero differential input at the highest common mode, 10 ohm per side
+vinp inps 0 {vcm_in}
+rinp inps inp 10
+vinn inns 0 {vcm_in}
+rinn inns inn 10
+
+xdut inp inn outp outn en clk avdd dvdd vref 0 krimo
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+.control
+save i(vavdd) i(vdvdd) i(vvref) i(vinp) i(vinn) v(outp) v(outn)
+tran 1n 14u 0 2n
+meas tran iavdd avg i(vavdd) from=12u to=14u
+meas tran idvdd avg i(vdvdd) from=12u to=14u
+meas tran ivref avg i(vvref) from=12u to=14u
+let iin = abs(i(vinp)) + abs(i(vinn))
+meas tran iinput avg iin from=12u to=14u
+meas tran outmax max v(outp) from=12u to=14u
+let i_ua = -1e6*(iavdd + idvdd)
+let ivref_ua = -1e6*ivref
+let iin_ua = 1e6*iinput
+print i_ua ivref_ua iin_ua
+.endc
+.end

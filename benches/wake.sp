@@ -1,0 +1,35 @@
+Krimo whole macro: wake-up from enable at zero input
+
+.include ../spice/krimo.spice
+.param vin=0 vcm_in=1.25
+
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vvref vref 0 {vref}
+
+* en rises at 1 us with a 2 ns edge
+ven ens 0 PWL(0 0 1u 0 1.002u {dvdd})
+ren ens en 100
+
+vclk clks 0 PULSE(0 {dvdd} 20n 1n 1n 30.25n 62.5n)
+rclk clks clk 50
+
+vinp inps 0 {vcm_in + vin/2}
+rinp inps inp 10
+vinn inns 0 {vcm_in - vin/2}
+rinn inns inn 10
+vvin vinref 0 {vin}
+rvin vinref 0 1meg
+
+xdut inp inn outp outn en clk avdd dvdd vref 0 krimo
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+.control
+save v(outp) v(outn) v(vref) v(en) v(dvdd) v(vinref)
+tran 1n 26u 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat v(outp) v(outn) v(vref) v(en) v(dvdd) v(vinref)
+.endc
+.end

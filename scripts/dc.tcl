@@ -1,0 +1,22 @@
+# Figures of the dc bench from the table its deck wrote
+
+source [file join [file dirname [info script]] measure.tcl]
+
+set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [lindex $argv 0]}]
+set table [measure::read_table [file join $folder dc.dat] {outp outn vref x1p x1n x2p x2n power vinref}]
+set times [dict get $table time]
+
+# the plan's window and first-integrator values
+set from 8e-6
+set to 16e-6
+set rin 20e3
+set c1 25e-12
+
+set vin [measure::average $times [dict get $table vinref] $from $to]
+set figures [measure::dc_figures $table $vin $from $to $rin $c1]
+dict set figures power_mw [expr {1e3 * [measure::average $times [dict get $table power] $from $to]}]
+set x1 [measure::difference [dict get $table x1p] [dict get $table x1n]]
+set x2 [measure::difference [dict get $table x2p] [dict get $table x2n]]
+dict set figures x1_max_v [measure::largest_magnitude $times $x1 6e-6 $to]
+dict set figures x2_max_v [measure::largest_magnitude $times $x2 6e-6 $to]
+measure::print $figures {err_pct transfer_pct offset_mv power_mw x1_max_v x2_max_v duty}

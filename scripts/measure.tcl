@@ -1,0 +1,294 @@
+# Window averages, transfer and wake-up figures from transient tables
+
+namespace eval ::measure {
+    # the plan's fixed figures
+    variable full_scale 2.0
+    variable gain [expr {65.0 / 64.0}]
+    variable period 500e-9
+    variable window_periods 16
+}
+
+# Table of numbers written by ngspice's wrdata (one scale, vector names on top)
+proc ::measure::read_table {path names} {
+    if {![file readable $path]} {
+        error "measure: no table at $path"
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[llength $lines] < 3} {
+        error "measure: $path holds no data"
+    }
+
+    set header [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 0 end]
+    set wanted [concat time $names]
+    if {[llength $header] != [llength $wanted]} {
+        error "measure: $path has columns '$header', expected [llength $wanted]: $wanted"
+    }
+    foreach column $header name $wanted {
+        if {![string match -nocase *$name* $column]} {
+            error "measure: $path has column '$column' where '$name' was expected"
+        }
+    }
+
+    set columns [lrepeat [llength $wanted] {}]
+    set last -Inf
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != [llength $wanted]} {
+            error "measure: $path line $row has [llength $words] fields, not [llength $wanted]"
+        }
+        foreach word $words {
+            if {![string is double -strict $word] || [regexp -nocase {nan|inf} $word]} {
+                error "measure: $path line $row holds '$word', which is no number"
+            }
+        }
+        set time [lindex $words 0]
+        if {$time < $last} {
+            error "measure: $path line $row goes back in time"
+        }
+        set last $time
+        set index 0
+        foreach word $words {
+            lset columns $index end+1 $word
+            incr index
+        }
+    }
+    set table [dict create]
+    foreach name $wanted column $columns {
+        dict set table $name $column
+    }
+    return $table
+}
+
+# Running trapezoid integral, one entry per sample
+proc ::measure::cumulative {times values} {
+    set sum 0.0
+    set result [list 0.0]
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set sum [expr {$sum + 0.5 * ($value + $previous_value) * ($time - $previous_time)}]
+        lappend result $sum
+        set previous_time $time
+        set previous_value $value
+    }
+    return $result
+}
+
+# Index of the last sample at or before time (binary search)
+proc ::measure::locate {times time} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+proc ::measure::check_window {times from to} {
+    if {!($to > $from)} {
+        error "measure: empty window from $from to $to"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "measure: window $from to $to lies outside the record [lindex $times 0] to [lindex $times end]"
+    }
+}
+
+# Integral from the record's start to time, given the cumulative integral
+proc ::measure::primitive {times values running time} {
+    set index [measure::locate $times $time]
+    set next [expr {min($index + 1, [llength $times] - 1)}]
+    set t0 [lindex $times $index]
+    set v0 [lindex $values $index]
+    set t1 [lindex $times $next]
+    set v1 [lindex $values $next]
+    set step [expr {$time - $t0}]
+    if {$t1 > $t0} {
+        set at [expr {$v0 + ($v1 - $v0) * $step / ($t1 - $t0)}]
+    } else {
+        set at $v0
+    }
+    return [expr {[lindex $running $index] + 0.5 * ($v0 + $at) * $step}]
+}
+
+proc ::measure::average {times values from to} {
+    measure::check_window $times $from $to
+    set running [measure::cumulative $times $values]
+    return [expr {([measure::primitive $times $values $running $to] - [measure::primitive $times $values $running $from]) / ($to - $from)}]
+}
+
+proc ::measure::value_at {times values time} {
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "measure: time $time lies outside the record [lindex $times 0] to [lindex $times end]"
+    }
+    set index [measure::locate $times $time]
+    set next [expr {min($index + 1, [llength $times] - 1)}]
+    set t0 [lindex $times $index]
+    set t1 [lindex $times $next]
+    set v0 [lindex $values $index]
+    if {$t1 <= $t0} {
+        return $v0
+    }
+    return [expr {$v0 + ([lindex $values $next] - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+proc ::measure::difference {a b} {
+    if {[llength $a] != [llength $b]} {
+        error "measure: columns of unequal length"
+    }
+    set result {}
+    foreach x $a y $b {
+        lappend result [expr {$x - $y}]
+    }
+    return $result
+}
+
+proc ::measure::largest_magnitude {times values from to} {
+    measure::check_window $times $from $to
+    set largest 0.0
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to && abs($value) > $largest} {
+            set largest [expr {abs($value)}]
+        }
+    }
+    return $largest
+}
+
+# Averages of each PWM period from origin on: {start end average}
+proc ::measure::period_averages {times values origin period} {
+    set running [measure::cumulative $times $values]
+    set result {}
+    set start $origin
+    while {$start + $period <= [lindex $times end] * (1 + 1e-12)} {
+        set end [expr {min($start + $period, [lindex $times end])}]
+        set area [expr {[measure::primitive $times $values $running $end] - [measure::primitive $times $values $running $start]}]
+        lappend result [list $start $end [expr {$area / ($end - $start)}]]
+        set start [expr {$start + $period}]
+    }
+    return $result
+}
+
+# DC figures of one run
+#   error from the window average alone, and the transfer with the first
+#   integrator's charge added back: u = y/G - Rin*C1*dx1/Tw
+proc ::measure::dc_figures {table vin from to rin c1} {
+    variable full_scale
+    variable gain
+    set times [dict get $table time]
+    set y [measure::difference [dict get $table outp] [dict get $table outn]]
+    set x1 [measure::difference [dict get $table x1p] [dict get $table x1n]]
+    set vref [measure::average $times [dict get $table vref] $from $to]
+    if {$vref <= 0} {
+        error "measure: VREF averages $vref V, so the window holds no run"
+    }
+    set duty [expr {[measure::average $times $y $from $to] / $vref}]
+    set estimate [expr {$duty * $vref / $gain}]
+    set charge [expr {[measure::value_at $times $x1 $to] - [measure::value_at $times $x1 $from]}]
+    set corrected [expr {$estimate - $rin * $c1 * $charge / ($to - $from)}]
+    return [dict create \
+        duty $duty \
+        err_pct [expr {100.0 * abs($estimate - $vin) / $full_scale}] \
+        transfer_pct [expr {100.0 * abs($corrected - $vin) / $full_scale}] \
+        offset_mv [expr {1000.0 * ($corrected - $vin)}] \
+        dx1 $charge]
+}
+
+# Wake-up figures: sliding 16-period averages after enable
+#   wake: end of the first window from which on every window holds within
+#   limit_pct of full scale with both outputs switching in each of its periods
+proc ::measure::wake_figures {table enable origin {vin 0.0} {limit_pct 1.0}} {
+    variable full_scale
+    variable gain
+    variable period
+    variable window_periods
+    set times [dict get $table time]
+    set vref [dict get $table vref]
+    set y [measure::difference [dict get $table outp] [dict get $table outn]]
+
+    # the period grid from the first one after enable
+    set first [expr {$origin + ceil(($enable - $origin) / $period - 1e-9) * $period}]
+    set differential [measure::period_averages $times $y $first $period]
+    set positive [measure::period_averages $times [measure::ratio [dict get $table outp] $vref] $first $period]
+    set negative [measure::period_averages $times [measure::ratio [dict get $table outn] $vref] $first $period]
+    set count [llength $differential]
+    if {$count < $window_periods} {
+        error "measure: the record holds $count periods after enable, fewer than one window"
+    }
+
+    set switching {}
+    foreach p $positive n $negative {
+        set duty_p [lindex $p 2]
+        set duty_n [lindex $n 2]
+        lappend switching [expr {$duty_p > 0.02 && $duty_p < 0.98 && $duty_n > 0.02 && $duty_n < 0.98}]
+    }
+
+    set pop 0.0
+    set windows {}
+    for {set k 0} {$k + $window_periods <= $count} {incr k} {
+        set sum 0.0
+        set all_switching 1
+        for {set j $k} {$j < $k + $window_periods} {incr j} {
+            set sum [expr {$sum + [lindex $differential $j 2]}]
+            set all_switching [expr {$all_switching && [lindex $switching $j]}]
+        }
+        set input [expr {$sum / $window_periods / $gain}]
+        set error_pct [expr {100.0 * abs($input - $vin) / $full_scale}]
+        set pop [expr {max($pop, 100.0 * abs($input) / $full_scale)}]
+        lappend windows [list [lindex $differential [expr {$k + $window_periods - 1}] 1] \
+            [expr {$error_pct <= $limit_pct && $all_switching}]]
+    }
+
+    set wake 1000.0
+    for {set k [expr {[llength $windows] - 1}]} {$k >= 0 && [lindex $windows $k 1]} {incr k -1} {
+        set wake [expr {1e6 * ([lindex $windows $k 0] - $enable)}]
+    }
+    return [dict create wake_us $wake pop_pct $pop windows [llength $windows]]
+}
+
+proc ::measure::ratio {values references} {
+    set result {}
+    foreach value $values reference $references {
+        lappend result [expr {$reference > 0.1 ? $value / $reference : 0.0}]
+    }
+    return $result
+}
+
+# Centre of the first whole pulse above half of VREF after a time, less half a period
+proc ::measure::grid_origin {times values vref after} {
+    set period $::measure::period
+    set rise ""
+    set previous ""
+    foreach time $times value $values reference $vref {
+        if {$time < $after} {
+            continue
+        }
+        set level [expr {$value - 0.5 * $reference}]
+        if {$previous ne ""} {
+            lassign $previous last_time last_level
+            if {($level > 0) != ($last_level > 0)} {
+                set crossing [expr {$last_time + ($time - $last_time) * $last_level / ($last_level - $level)}]
+                if {$level > 0 && $rise eq ""} {
+                    set rise $crossing
+                } elseif {$level <= 0 && $rise ne ""} {
+                    return [expr {0.5 * ($rise + $crossing) - 0.5 * $period}]
+                }
+            }
+        }
+        set previous [list $time $level]
+    }
+    error "measure: no whole pulse after $after s"
+}
+
+proc ::measure::print {figures names} {
+    foreach name $names {
+        puts [format "%s = %.6g" $name [dict get $figures $name]]
+    }
+}

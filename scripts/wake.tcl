@@ -1,0 +1,23 @@
+# Figures of the wake bench from the table its deck wrote
+
+source [file join [file dirname [info script]] measure.tcl]
+
+set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [lindex $argv 0]}]
+set table [measure::read_table [file join $folder wake.dat] {outp outn vref en dvdd vinref}]
+set times [dict get $table time]
+
+# enable is where the en pin crosses half of DVDD
+set enable ""
+foreach time $times en [dict get $table en] dvdd [dict get $table dvdd] {
+    if {$en > 0.5 * $dvdd} {
+        set enable $time
+        break
+    }
+}
+if {$enable eq ""} {
+    error "wake: en never rises"
+}
+
+set vin [measure::average $times [dict get $table vinref] $enable [lindex $times end]]
+set origin [measure::grid_origin $times [dict get $table outp] [dict get $table vref] $enable]
+measure::print [measure::wake_figures $table $enable $origin $vin] {wake_us pop_pct}

@@ -1,0 +1,49 @@
+* krimo: hybrid delta-sigma-PWM modulator macro
+
+.include krimo_quant.spice
+.include krimo_logic.spice
+
+.subckt krimo inp inn outp outn en clk avdd dvdd vref vss
+
+* code-to-PWM logic; the RC tune is not built yet, so tune is tied low
+xlogic clk en vss th0 th1 th2 th3 th4 th5 th6 th7 trim0 trim1 trim2 chg en_a rst clk_q
++ pwm_p pwm_n pwm_pb pwm_nb dvdd vss krimo_logic
+
+* logic to AVDD
+xupen dvdd avdd vss en_a en33 en33b krimo_lsup
+xuprst dvdd avdd vss rst rst33 rst33b krimo_lsup
+xupclk dvdd avdd vss clk_q clk33 clk33b krimo_lsup
+
+xbias avdd vss en33 en33b ib1 ib2 vcm vref krimo_bias
+
+* first integrator: x2 returns through Rg crossed, for the resonator
+* C banks held at mid-scale (code 4) until the RC tune exists
+xint1 inp inn outp outn outp_b outn_b x2n x2p x1p x1n x1p x1n cm1 cm1 vcm ib1
++ avdd vss vss rst33 en33 avdd vss krimo_int1
+
+* second integrator: input feed-in and PWM feedback enter with the opposite sign
+xint2 inn inp outn outp outn_b outp_b x1p x1n x2p x2n x2p x2n cm2 cm2 vcm ib2
++ avdd vss vss rst33 en33 avdd vss krimo_int2
+
+xquant x2p x2n clk33 en33 en33b th0 th1 th2 th3 th4 th5 th6 th7 avdd dvdd vref vss krimo_quant
+
+* logic to VREF, then the drivers
+xrefp dvdd vref vss pwm_p pwm_p25 krimo_lsref
+xrefpb dvdd vref vss pwm_pb pwm_pb25 krimo_lsref
+xrefn dvdd vref vss pwm_n pwm_n25 krimo_lsref
+xrefnb dvdd vref vss pwm_nb pwm_nb25 krimo_lsref
+xdrvp vref vss pwm_p25 pwm_pb25 outp outp_b krimo_drv
+xdrvn vref vss pwm_n25 pwm_nb25 outn outn_b krimo_drv
+
+* estimated wire loads until drawn
+xwx1p x1p vss cparasitic c=100f
+xwx1n x1n vss cparasitic c=100f
+xwx2p x2p vss cparasitic c=150f
+xwx2n x2n vss cparasitic c=150f
+xwopb outp_b vss cparasitic c=200f
+xwonb outn_b vss cparasitic c=200f
+xwop outp vss cparasitic c=200f
+xwon outn vss cparasitic c=200f
+xwclk clk33 vss cparasitic c=100f
+xwvcm vcm vss cparasitic c=100f
+.ends krimo
