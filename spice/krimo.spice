@@ -5,8 +5,11 @@
 
 .subckt krimo inp inn outp outn en clk avdd dvdd vref vss
 
+* en reaches the logic only once DVDD is valid, so every power-up starts with a hold
+xpor dvdd vss en en_q krimo_por
+
 * code-to-PWM logic; the RC tune is not built yet, so tune is tied low
-xlogic clk en vss th0 th1 th2 th3 th4 th5 th6 th7 trim0 trim1 trim2 chg en_a rst clk_q
+xlogic clk en_q vss th0 th1 th2 th3 th4 th5 th6 th7 trim0 trim1 trim2 chg en_a rst clk_q
 + pwm_p pwm_n pwm_pb pwm_nb dvdd vss krimo_logic
 
 * logic to AVDD
@@ -46,4 +49,5 @@ xwop outp vss cparasitic c=200f
 xwon outn vss cparasitic c=200f
 xwclk clk33 vss cparasitic c=100f
 xwvcm vcm vss cparasitic c=100f
+xwen en_q vss cparasitic c=5f
 .ends krimo

@@ -34,3 +34,52 @@ point.
 1.3 V at a source of 1.25 V, so it barely conducts. Every switch at a virtual
 ground or capacitor plate is an NMOS, and en33b is not needed inside the
 integrators.
+
+## Bias, ladder and comparator
+
+**Bias current of 174 µA in place of 10 µA.** The beta multiplier's resistor was
+about 5 kΩ, and the core runs in strong inversion, where the current goes as
+1/R². A 110 µm rppd of about 28.7 kΩ gives 10.2 µA at tt (bias bench). The
+constant-gm current then moves from 7.3 µA at slow_cold to 15.9 µA at fast_hot,
+which the integrators are sized for.
+
+**Ladder taps up to 0.47 mV off.** The 20 µm enable switch at the bottom of the
+string measured about 69 Ω. At 40 µm the worst tap is 0.23 mV off at tt
+(ladder bench).
+
+**Comparator cases failed at a shifted common mode.** The first comparator bench
+put xp and xn at another common mode than the reference pair, so the two input
+pairs of the dual-difference stage had unequal gm and the threshold moved. In the
+loop both pairs sit at VCM, and the bench now tests at 1.25 V. The threshold of a
+dual-difference comparator does move when the x2 common mode drifts from VCM, so
+int2's CMFB must hold it.
+
+## Level shifters and drivers
+
+**lsref rise and fall 0.95 ns apart.** The slow edge went through the weak
+cross-coupled PMOS. A 1 µm PMOS, 8 µm pull-downs and a low-threshold output
+buffer gave -0.12 ns at tt and -0.16 ns at slow_cold (levels bench). A 2 µm PMOS
+was worse at slow_cold (-0.72 ns).
+
+**lsref and drv together 0.17 to 0.21 ns apart.** Skewing the P/N ratio of the
+first two driver stages cancels the rest: -0.007 ns at tt and -0.052 ns at
+slow_cold from the logic's buffer to outp (drv bench), inside the 0.1 ns that
+codes ±4 allow.
+
+## Logic and co-simulation
+
+**Logic edges late by up to one time step.** adc_bridge sees the clock only at
+analog time points, so logic edges land 0.3 to 0.9 ns late. That is the 0.01-slot
+duty error and most of the 0.8 ns centring figure of the cosim bench, and it is
+common to both outputs. A kit buffer on the clock input makes the edges exact
+but doubles the run time, so it is left out.
+
+**vlnggen builds only from a .v file and exits 0 when Verilator fails.** The make
+rule builds from a .v copy in build/logic and checks that the library exists.
+
+**Two d_cosim instances of one library share state.** ngspice's Verilator shim
+keeps its outputs in a static variable, so the macro has exactly one instance.
+
+**Control-block pitfalls.** `<` and `>` inside an ngspice control block are
+redirections (use `lt` and `gt`), and `compose ... values 4 -4 -3` is read as
+arithmetic, so negative values go in parentheses.
