@@ -83,3 +83,40 @@ keeps its outputs in a static variable, so the macro has exactly one instance.
 **Control-block pitfalls.** `<` and `>` inside an ngspice control block are
 redirections (use `lt` and `gt`), and `compose ... values 4 -4 -3` is read as
 arithmetic, so negative values go in parentheses.
+
+## Power-on reset
+
+**Threshold spread of 0.2 to 0.3 V.** Most ratios of the DVDD detector moved the
+release by 0.2 to 0.3 V across corners. The spread shrinks as the trip point
+rises, and the chosen ratio releases between 0.85 and 0.99 V (por bench, four
+corners), with only about 13 mV to spare at slow_cold. It rests on short- and
+narrow-channel effects and has not been run with mismatch.
+
+**Release after 141 ns.** With a 4 µm charger a 100 ns DVDD ramp released too
+early at fast_hot. A 10 µm charger gives at least 332 ns.
+
+**en_q glitch after a dip at slow_cold.** At -40 °C the DVDD logic could not pull
+done low within 2 µs of a dip to 0.3 V, and en_q rose to about 0.5 V as DVDD came
+back. Two NMOS driven by the dip detector now pull done and en_q low.
+
+**A dip to 0.55 V is missed at slow_cold.** The stored node only creeps up to
+about 0.85 V at 1.08 V DVDD, which leaves 0.3 V of gate drive against a 0.44 V
+threshold. Two attempts (a wider pull-up, a weaker pull-down) did not change it.
+It stays open in the pending list; a dip to 0.3 V re-arms at every corner.
+
+## Whole-macro run time
+
+**The first 16 µs run took 26 minutes.** ngspice lowers trtol to 1 wherever
+XSPICE devices are present, and each Newton iteration costs about 8 ms, which
+goes almost all into PSP103 evaluations of about 580 MOSFETs. With `set
+xtrtol=7` and reltol 1e-3 the same run took 8.3 minutes (19 926 time points,
+60 703 iterations). The window figures agree: at tt and vin = 1 V the slow run
+gave transfer_pct 0.131 % and the fast one 0.146 %. A maximum step of 2 ns
+turned out faster than 10 ns or none, because the step control otherwise
+oscillates between the PWM edges.
+
+**The window identity at vin = 1 V.** The same two runs read the window average
+0.29 % high and 1.62 % low: the loop settled into
+different code sequences, and one window held one code (1.92 %) fewer than the
+other. transfer_pct, which adds back the first integrator's charge, moved by
+0.015 % between them.
