@@ -1,4 +1,4 @@
-krimo level shifters: delays and static currents
+krimo level shifters: delays, static currents and the state with the input rail off
 
 * each shifter has its own supplies so that its static current can be read
 vss vss 0 0
@@ -11,6 +11,10 @@ vvref_ref vref_ref 0 {vref}
 vdvdd vdvdd 0 {dvdd}
 vvref vref 0 {vref}
 vavdd avdd 0 {vdd}
+vdvdd_dnoff dvdd_dnoff 0 {dvdd}
+vvref_refoff vref_refoff 0 {vref}
+vdvdd_refoff dvdd_refoff_source 0 pwl(0 {dvdd} 150n {dvdd} 150.2n 0)
+rdvdd_refoff dvdd_refoff_source dvdd_refoff 10
 
 * test inputs: 0.2 ns edges, high from 20 ns to 120 ns
 vin_hv hv_source 0 pwl(0 0 20n 0 20.2n {vdd} 120n {vdd} 120.2n 0)
@@ -30,12 +34,21 @@ xdrv vref vss out_ref out_ref load_p load_n krimo_drv
 cload_p load_p 0 1p
 cload_n load_n 0 1p
 
-* lsup with DVDD absent must rest at out low, outb high
+* input rail absent: each shifter must rest with out low and draw nothing.
+* lsup starts from the wrong state. lsref holds out high until its DVDD falls at 150 ns.
 xup_off 0 avdd vss 0 out_off outb_off krimo_lsup
+.nodeset v(xup_off.xb)=0 v(xup_off.y)={vdd}
+xdn_off 0 dvdd_dnoff vss 0 out_dn_off krimo_lsdn
+xload_dn_off load_dn_off out_dn_off vdvdd vss sg13g2_buf_1
+vin_refoff refoff_source 0 pwl(0 0 20n 0 20.2n {dvdd})
+xbuf_refoff in_refoff refoff_source dvdd_refoff vss sg13g2_buf_1
+xref_off dvdd_refoff vref_refoff vss in_refoff out_ref_off krimo_lsref
+xdrv_off vref_refoff vss out_ref_off out_ref_off load_off_p load_off_n krimo_drv
 
 .control
 save v(avdd) v(vdvdd) v(vref) v(in_dn) v(out_dn) v(in_up) v(out_up) v(outb_up) v(in_ref) v(out_ref) v(out_off) v(outb_off)
-+ i(vavdd_dn) i(vdvdd_dn) i(vdvdd_up) i(vavdd_up) i(vdvdd_ref) i(vvref_ref) i(vavdd)
++ v(out_dn_off) v(out_ref_off) i(vavdd_dn) i(vdvdd_dn) i(vdvdd_up) i(vavdd_up) i(vdvdd_ref) i(vvref_ref) i(vavdd)
++ i(vdvdd_dnoff) i(vvref_refoff)
 tran 0.01n 240n
 
 * delays, 50 % to 50 %
@@ -83,11 +96,21 @@ let lsup_static_ua = 1e6*max(abs(up_a_high) + abs(up_d_high), abs(up_a_low) + ab
 let lsref_static_ua = 1e6*max(abs(ref_r_high) + abs(ref_d_high), abs(ref_r_low) + abs(ref_d_low))
 print lsdn_static_ua lsup_static_ua lsref_static_ua
 
-* DVDD off
+* input rail off
 meas tran off_out find v(out_off) at=238n
 meas tran off_outb find v(outb_off) at=238n
+meas tran dn_off_out find v(out_dn_off) at=238n
+meas tran ref_off_high find v(out_ref_off) at=148n
+meas tran ref_off_out find v(out_ref_off) at=238n
+meas tran dn_off_i avg i(vdvdd_dnoff) from=220n to=238n
+meas tran ref_off_i avg i(vvref_refoff) from=220n to=238n
 let lsup_off_out_v = off_out
 let lsup_off_outb_v = off_outb
-print lsup_off_out_v lsup_off_outb_v
+let lsdn_off_out_v = dn_off_out
+let lsref_before_off_v = ref_off_high
+let lsref_off_out_v = ref_off_out
+let lsdn_off_ua = 1e6*abs(dn_off_i)
+let lsref_off_ua = 1e6*abs(ref_off_i)
+print lsup_off_out_v lsup_off_outb_v lsdn_off_out_v lsref_before_off_v lsref_off_out_v lsdn_off_ua lsref_off_ua
 .endc
 .end

@@ -3,12 +3,14 @@ Krimo whole macro: power-down current after running
 .include ../spice/krimo.spice
 .param vcm_in=1.5
 
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-vvref vref 0 {vref}
+* supplies come up in 100 ns, before en; starting from zero also keeps the
+* operating point clear of the latches' metastable solutions
+vavdd avdd 0 PWL(0 0 100n {vdd})
+vdvdd dvdd 0 PWL(0 0 100n {dvdd})
+vvref vref 0 PWL(0 0 100n {vref})
 
 * run, then en falls at 8 us; the clock keeps running
-ven ens 0 PWL(0 0 0.5u 0 0.502u {dvdd} 8u {dvdd} 8.002u 0)
+ven ens 0 PWL(0 0 1u 0 1.002u {dvdd} 8u {dvdd} 8.002u 0)
 ren ens en 100
 
 vclk clks 0 PULSE(0 {dvdd} 20n 1n 1n 30.25n 62.5n)

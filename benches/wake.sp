@@ -3,9 +3,11 @@ Krimo whole macro: wake-up from enable at zero input
 .include ../spice/krimo.spice
 .param vin=0 vcm_in=1.25
 
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-vvref vref 0 {vref}
+* supplies come up in 100 ns, before en; starting from zero also keeps the
+* operating point clear of the latches' metastable solutions
+vavdd avdd 0 PWL(0 0 100n {vdd})
+vdvdd dvdd 0 PWL(0 0 100n {dvdd})
+vvref vref 0 PWL(0 0 100n {vref})
 
 * en rises at 1 us with a 2 ns edge
 ven ens 0 PWL(0 0 1u 0 1.002u {dvdd})

@@ -58,13 +58,40 @@ int2's CMFB must hold it.
 
 **lsref rise and fall 0.95 ns apart.** The slow edge went through the weak
 cross-coupled PMOS. A 1 µm PMOS, 8 µm pull-downs and a low-threshold output
-buffer gave -0.12 ns at tt and -0.16 ns at slow_cold (levels bench). A 2 µm PMOS
-was worse at slow_cold (-0.72 ns).
+buffer brought it to -0.12 ns at tt. A 2 µm PMOS was worse at slow_cold
+(-0.72 ns). Without the balancing dummy, in the leaner cell, it is -0.087 ns at
+tt and -0.056 ns at slow_cold (levels bench).
 
 **lsref and drv together 0.17 to 0.21 ns apart.** Skewing the P/N ratio of the
-first two driver stages cancels the rest: -0.007 ns at tt and -0.052 ns at
-slow_cold from the logic's buffer to outp (drv bench), inside the 0.1 ns that
-codes ±4 allow.
+first two driver stages cancels the rest. With the leaner lsref the rise/fall
+difference from the logic's buffer to outp is +0.030 ns at tt, +0.054 ns at
+slow_cold and +0.056 ns at fast_hot (drv bench), inside the 0.1 ns that codes
+±4 allow.
+
+**lsref kept its last state when DVDD was lost.** Both inputs of the
+cross-coupled pair go low and the latch holds. A detector made of an NMOS diode
+from VREF and a 2 µm long PMOS gated by DVDD now pulls the output low in 2 to
+28 ns. A first detector that relied on leakage took over 20 µs, and one with
+0.45 µm lengths leaked 9 nA at fast_hot.
+
+**lsup reaches its DVDD-low state only through leakage.** After DVDD drops with
+out high, out was still high 20 µs later at tt. The DC state is right, but en33
+would stay high that long. The lsref detector does not carry over to the 3.0 to
+3.6 V AVDD range, so this stays open in the pending list.
+
+## Run time of the quantizer
+
+The eight comparators held 264 of about 580 MOSFETs and the eight lsdn another
+80, and each Newton iteration of the whole macro is dominated by PSP103
+evaluations. The comparator now takes its strobe from one inverter of clk33 and
+latches o1 and o2 in a NOR latch forced by en33b (24 devices in place of 33),
+and lsdn is a thick-oxide inverter on DVDD followed by a thin-oxide one (4 in
+place of 10). Decision time at 1 mV went from 1.04 to 0.86 ns at tt and from
+1.17 to 1.02 ns at slow_cold (cmp bench).
+
+**The first netlist of the leaner comparator had every PMOS source and drain
+swapped.** The kit's PMOS symbol has its source on top. The devices are
+symmetric, so it showed only in the labels, which are now right.
 
 ## Logic and co-simulation
 
