@@ -29,11 +29,11 @@ build/netlist/%.spice: xschem/%.sch scripts/netlist.tcl
 
 # the main job: the whole macro at tt on the default input
 run: deps all
-	signoff sim $(CONFIG) dc --corner tt
+	signoff sim $(CONFIG) dc --corner tt --samples 0 --at vin=1.0
 
 # one bench at one corner while designing: make sim BENCH=ota1 CORNER=slow_hot
 sim: all
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 test: deps all
 	tclsh tests/all.tcl

@@ -31,7 +31,7 @@ that covers it. A covering run that is not built yet is listed in
      - G exactly 65/64, and the main-function rows judge ``transfer_pct``,
        the window plus the C1 charge term. The literal ``dc`` row stays.
      - dc bench prints ``err_pct`` beside ``transfer_pct`` at ±1 V and 0 V
-       (window identity, see the design notes).
+       (window identity in the design notes).
    * - R3
      - RC spread of ×0.83 to ×1.24 takes SNDR to 82 dB or overloads the loop.
      - high
@@ -97,8 +97,11 @@ that covers it. A covering run that is not built yet is listed in
      - With en tied high at power-on the logic is never cleared, and the
        simulator's zero start hides it.
      - high
-     - A power-on reset combined with en is needed. Not built yet.
-     - pending (``por``).
+     - krimo_por holds the logic's en low until DVDD is valid and for at
+       least 330 ns after, and again after a dip, so every power-up starts
+       with a hold.
+     - por bench at tt, slow_cold, fast_hot; the dc bench powers up with en
+       tied high through it.
    * - S3
      - Pulses of odd codes have edges on half slots, which one clock edge
        cannot place, so odd codes carry a Ts/16 delay error.
