@@ -142,6 +142,13 @@ gave transfer_pct 0.131 % and the fast one 0.146 %. A maximum step of 2 ns
 turned out faster than 10 ns or none, because the step control otherwise
 oscillates between the PWM edges.
 
+**slow_cold runs took three times as long as tt.** The time points were the same
+(about 17 500 for 16 µs), but each iteration cost twice as much: switches that
+are off leave nodes floating, and at -40 °C their leakage is so small that the
+matrix is badly conditioned. `.option rshunt=1e12` (1 TΩ from every node to
+ground, a few nA in all) cut a 7 µs slow_cold run from 335 s to 178 s with the
+same iterations and time points.
+
 **The window identity at vin = 1 V.** The same two runs read the window average
 0.29 % high and 1.62 % low: the loop settled into
 different code sequences, and one window held one code (1.92 %) fewer than the
