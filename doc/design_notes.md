@@ -154,3 +154,16 @@ same iterations and time points.
 different code sequences, and one window held one code (1.92 %) fewer than the
 other. transfer_pct, which adds back the first integrator's charge, moved by
 0.015 % between them.
+
+## DC transfer at fast_hot
+
+**The dc row misses at fast_hot: the window reads 2.48 % of full scale high at
+±1 V.** At fast_hot the RC products are about 0.82 of nominal (bcs rppd and
+cap_cmim, 125 °C), and with C1 and C2 held at mid-scale the loop runs hotter:
+x1 reaches 1.89 V and x2 1.68 V differential, and x1 moves by 0.98 V across the
+8 to 16 µs window (dc bench, fast_hot, vin = 1 V). transfer_pct adds back the
+charge term with the nominal Rin·C1 and reads 0.588 %. Computed from the same
+run's table with the corner's own values (Rin 18.3 kΩ, C1 22.5 pF) it is
+0.046 %, so most of what is left is the estimator's nominal RC, and the loop's
+own DC transfer is fine. The RC tune, which trims C1 and C2 back to nominal RC,
+is the cure for both; until it exists the dc row stays open at fast_hot.
