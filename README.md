@@ -30,12 +30,43 @@ integrators stays constant while the outputs switch.
 
 ## Results
 
-Figures come from `signoff` runs of the benches in `benches/` on the schematic
-netlists (transistors, with estimated wire loads). Nothing is extracted from a layout
-yet, and the model is not built yet. Rows not met, and parts not built, are listed in
-`signoff/pending`.
+Figures from the `signoff run signoff/krimo.toml` of 2026-12-20 over the whole configuration
+(schematic netlists, four locked corners, fixed-seed mismatch where a row asks for
+it). Every figure is from the schematic; none is from the model or an extracted
+layout yet.
 
-RESULTS_TABLE
+| row | limit | worst figure | where | status |
+|---|---|---|---|---|
+| function_typical: DC transfer at tt (dc.transfer_pct) | ≤ 1 % FS | 0.081 % FS | tt, vin = -1 V | met |
+| function: DC transfer at every corner (dc.transfer_pct) | ≤ 1 % FS | 0.588 % FS | fast_hot, vin = -1 V | met |
+| dc: 16-period window average (dc.err_pct) | ≤ 1 % FS | 2.48 % FS | fast_hot, vin = 1 V | missed, pending |
+| power (dc.power_mw) | ≤ 10 mW | 4.57 mW | tt | met |
+| noise, 20 Hz to 20 kHz, .noise estimate on int1 (noise.in_uvrms) | ≤ 15 µVrms | 10.9 µVrms | slow_hot | met |
+| ota1_ugb (ota1.ugb_mhz) | ≥ 30 MHz | 45.6 MHz | slow_hot | met |
+| ota1_pm (ota1.pm_deg) | ≥ 55° | 81.1° | fast_hot | met |
+| ota1_cm_pm (ota1.cm_pm_deg) | ≥ 45° | 51.7° | fast_hot | met |
+| ota2_pm (ota2.pm_deg) | ≥ 55° | 75.9° | fast_hot | met |
+| ota2_cm_pm (ota2.cm_pm_deg) | ≥ 45° | 59.5° | fast_hot | met |
+| bias_start (bias.start_us) | ≤ 3 µs | 1.58 µs | slow_hot | met |
+| wake_time (wake.wake_us) | ≤ 20 µs | 13.08 µs | slow_hot | met |
+| wake_pop (wake.pop_pct) | ≤ 2 % FS | 5e-12 % FS | slow_hot | met |
+| wake_pop_mismatch, 8 samples (wake.pop_pct) | ≤ 2 % FS | 1.93 % FS | tt, sample 6 | met |
+| pd_current (pd.i_ua) | ≤ 2 µA | 0.49 µA | fast_hot | met |
+| logic_bench (logic.failures) | 0 | 0 | RTL | met |
+| logic_reset (logic.reset_unknowns) | 0 | 0 | RTL | met |
+| sndr, dr_a (model) | ≥ 85 dB, ≥ 100 dB | | | model not built, pending |
+| model_match (match.dc_pct) | ≤ 0.5 % FS | | | not built, pending |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0 ns | | | flow not built, pending |
+| offset, stretch (dc.offset_mv, 3σ of 12 samples) | ±6 mV | 10 samples from -1.14 to 1.25 mV | tt | not measured: 2 samples stop with a time step too small |
+
+The figures at the other corners, the pending list and the reasons are in
+`signoff/pending` and `doc/design_notes.md`. At ±1 V the window average and the
+corrected transfer differ as the window identity predicts (0.91 % against 0.08 % at
+tt). In power-down the input draws 0.002 µA and VREF 0.09 µA at fast_hot (pd bench).
+
+One 16 µs whole-macro transient (dc bench, tt) takes 7.3 minutes of one core, and a
+26 µs wake run 10 minutes, against a plan of 1.5 minutes; the whole signoff run took
+43 minutes on 8 cores.
 
 ## Using it
 

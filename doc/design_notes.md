@@ -167,3 +167,17 @@ run's table with the corner's own values (Rin 18.3 kΩ, C1 22.5 pF) it is
 0.046 %, so most of what is left is the estimator's nominal RC, and the loop's
 own DC transfer is fine. The RC tune, which trims C1 and C2 back to nominal RC,
 is the cure for both; until it exists the dc row stays open at fast_hot.
+
+## Mismatch at tt
+
+**Idle toggling after wake-up, as the review predicted.** Over the eight wake
+samples of the signoff run the largest pop is 1.93 % of full scale, just under
+the 2 % bound; one sample never settles within 1 % (its 16-period average keeps
+catching one code of a ±1 pair, 1.92 %) and another settles at 20.6 µs. The
+corner runs, whose netlist is symmetric, all wake at 13.08 µs with no pop. A
+chopped ota1 is the planned cure.
+
+**Two offset samples stop with 'timestep too small'.** Of the twelve dc samples
+at vin = 0, seeds 3 and 5 stop at 10.2 and 13.3 µs with no recorded cause. The
+other ten give -1.14 to 1.25 mV of input offset. The stretch row is therefore
+not measured, and the case is open in the pending list.
