@@ -3,25 +3,7 @@
 package require tcltest
 namespace import ::tcltest::*
 
-set cases [file join [file dirname [file normalize [info script]]] cases]
-
-# Figures that a deck echoes as 'name = number', and ngspice's error lines
-proc run_deck {deck} {
-    set folder [pwd]
-    cd $::cases
-    catch {exec ngspice -b $deck 2>@1} output
-    cd $folder
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-        if {[regexp {^Error|no such vector|not found} $line]} {
-            dict lappend figures errors $line
-        }
-    }
-    return $figures
-}
+source [file join [file dirname [file normalize [info script]]] decks.tcl]
 
 proc near {a b tolerance} {
     expr {abs($a - $b) <= $tolerance}
