@@ -149,6 +149,13 @@ matrix is badly conditioned. `.option rshunt=1e12` (1 TΩ from every node to
 ground, a few nA in all) cut a 7 µs slow_cold run from 335 s to 178 s with the
 same iterations and time points.
 
+**The wake and pd benches found no operating point at slow_cold.** With the
+supplies constant from t = 0, ngspice's operating point and its transient
+fallback both failed ('timestep too small'): the comparator and level-shifter
+latches offer several solutions at once. The supplies now ramp from zero in
+100 ns before en rises, as in the dc bench, which gives a trivial start and is
+closer to the part's own power-up.
+
 **The window identity at vin = 1 V.** The same two runs read the window average
 0.29 % high and 1.62 % low: the loop settled into
 different code sequences, and one window held one code (1.92 %) fewer than the
