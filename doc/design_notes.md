@@ -142,6 +142,13 @@ gave transfer_pct 0.131 % and the fast one 0.146 %. A maximum step of 2 ns
 turned out faster than 10 ns or none, because the step control otherwise
 oscillates between the PWM edges.
 
+**Codes in the loop.** From the period averages of the signoff run's dc bench at
+tt, from 8 µs on, the codes at vin = 1 V run 2 2 1 3 0 2 3 0 2 2 1 2 2 1 2 and at
+-1 V the mirror image; the mean is the expected 26/16 code. The review's
+difference-equation model gave codes 1 to 3; the transistor loop also visits 0,
+so x2 swings a little wider than that model. At vin = 0 the netlist is exactly
+symmetric and every period plays code 0.
+
 **slow_cold runs took three times as long as tt.** The time points were the same
 (about 17 500 for 16 µs), but each iteration cost twice as much: switches that
 are off leave nodes floating, and at -40 °C their leakage is so small that the
