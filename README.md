@@ -66,7 +66,7 @@ tt). In power-down the input draws 0.002 µA and VREF 0.09 µA at fast_hot (pd b
 
 One 16 µs whole-macro transient (dc bench, tt) takes 7.3 minutes of one core, and a
 26 µs wake run 10 minutes, against a plan of 1.5 minutes; the whole signoff run took
-43 minutes on 8 cores.
+43 minutes on 8 cores, and the whole of `.ci/run` in a clean clone 61 minutes.
 
 ## Using it
 
