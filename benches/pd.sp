@@ -27,7 +27,7 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 .control
-save i(vavdd) i(vdvdd) i(vvref) i(vinp) i(vinn) v(outp) v(outn)
+save i(vavdd) i(vdvdd) i(vvref) i(vinp) i(vinn) v(outp) v(outn) v(vref)
 tran 1n 14u 0 2n
 meas tran iavdd avg i(vavdd) from=12u to=14u
 meas tran idvdd avg i(vdvdd) from=12u to=14u
@@ -35,7 +35,18 @@ meas tran ivref avg i(vvref) from=12u to=14u
 let iin = abs(i(vinp)) + abs(i(vinn))
 meas tran iinput avg iin from=12u to=14u
 meas tran outmax max v(outp) from=12u to=14u
+
+* the macro must have been running before en fell, or the figure means nothing
+meas tran iavdd_run avg i(vavdd) from=7u to=7.9u
+meas tran outp_run avg v(outp) from=7u to=7.9u
+meas tran vref_run avg v(vref) from=7u to=7.9u
+let i_run_ua = -1e6*iavdd_run
+let duty_run = outp_run/vref_run
 let i_ua = -1e6*(iavdd + idvdd)
+if (i_run_ua lt 100) | (duty_run lt 0.25) | (duty_run gt 0.75)
+  let i_ua = 1000
+end
+print i_run_ua duty_run
 let ivref_ua = -1e6*ivref
 let iin_ua = 1e6*iinput
 print i_ua ivref_ua iin_ua
