@@ -11,25 +11,30 @@ vvref vref 0 {vref}
 vclk clk_source 0 PULSE(0 {dvdd} 15.625n 1n 1n 30.25n 62.5n)
 rclk clk_source clk 50
 
-* en rises at 1 us, so the hold runs from clock 17 to clock 97 and run starts at 6078.625 ns
-* en falls again at 11.7 us
-ven en_source 0 PWL(0 0 1000n 0 1001n {dvdd} 11700n {dvdd} 11701n 0)
+* en rises at 1 us, so the hold runs from clock 17 to clock 65 and run starts at 4078.625 ns
+* en falls again at 9.7 us
+ven en_source 0 PWL(0 0 1000n 0 1001n {dvdd} 9700n {dvdd} 9701n 0)
 ren en_source en 500
-vtune tune_source 0 0
+
+* tune comparator answers
+* The SAR decides at 2078.625, 2953.625 and 3828.625 ns: keep, drop, keep, so trim
+* ends at 5. A pulse between two decisions must be ignored.
+vtune tune_source 0 PWL(0 0 1900n 0 1901n {dvdd} 2200n {dvdd} 2201n 0 2400n 0 2401n {dvdd}
++ 2800n {dvdd} 2801n 0 3700n 0 3701n {dvdd} 3950n {dvdd} 3951n 0)
 rtune tune_source tune 500
 
 * thermometer codes
 * All ones during the hold, which the first run period must ignore. Then one code per
 * period, set 200 ns into the period before it plays: +1 0 +4 +4 -4 -3 +3 -1 +2 -2,
 * where +2 comes with a bubble (th4 low, th6 high).
-vth0 th0_source 0 PWL(0 {dvdd} 8278.625n {dvdd} 8279.625n 0 8778.625n 0 8779.625n {dvdd})
-vth1 th1_source 0 PWL(0 {dvdd} 8278.625n {dvdd} 8279.625n 0 9278.625n 0 9279.625n {dvdd})
-vth2 th2_source 0 PWL(0 {dvdd} 8278.625n {dvdd} 8279.625n 0 9278.625n 0 9279.625n {dvdd} 10778.625n {dvdd} 10779.625n 0)
-vth3 th3_source 0 PWL(0 {dvdd} 8278.625n {dvdd} 8279.625n 0 9278.625n 0 9279.625n {dvdd} 9778.625n {dvdd} 9779.625n 0 10278.625n 0 10279.625n {dvdd} 10778.625n {dvdd} 10779.625n 0)
-vth4 th4_source 0 PWL(0 {dvdd} 6778.625n {dvdd} 6779.625n 0 7278.625n 0 7279.625n {dvdd} 8278.625n {dvdd} 8279.625n 0 9278.625n 0 9279.625n {dvdd} 9778.625n {dvdd} 9779.625n 0)
-vth5 th5_source 0 PWL(0 {dvdd} 6278.625n {dvdd} 6279.625n 0 7278.625n 0 7279.625n {dvdd} 8278.625n {dvdd} 8279.625n 0 9278.625n 0 9279.625n {dvdd} 9778.625n {dvdd} 9779.625n 0 10278.625n 0 10279.625n {dvdd} 10778.625n {dvdd} 10779.625n 0)
-vth6 th6_source 0 PWL(0 {dvdd} 6278.625n {dvdd} 6279.625n 0 7278.625n 0 7279.625n {dvdd} 8278.625n {dvdd} 8279.625n 0 9278.625n 0 9279.625n {dvdd} 9778.625n {dvdd} 9779.625n 0 10278.625n 0 10279.625n {dvdd} 10778.625n {dvdd} 10779.625n 0)
-vth7 th7_source 0 PWL(0 {dvdd} 6278.625n {dvdd} 6279.625n 0 7278.625n 0 7279.625n {dvdd} 8278.625n {dvdd} 8279.625n 0)
+vth0 th0_source 0 PWL(0 {dvdd} 6278.625n {dvdd} 6279.625n 0 6778.625n 0 6779.625n {dvdd})
+vth1 th1_source 0 PWL(0 {dvdd} 6278.625n {dvdd} 6279.625n 0 7278.625n 0 7279.625n {dvdd})
+vth2 th2_source 0 PWL(0 {dvdd} 6278.625n {dvdd} 6279.625n 0 7278.625n 0 7279.625n {dvdd} 8778.625n {dvdd} 8779.625n 0)
+vth3 th3_source 0 PWL(0 {dvdd} 6278.625n {dvdd} 6279.625n 0 7278.625n 0 7279.625n {dvdd} 7778.625n {dvdd} 7779.625n 0 8278.625n 0 8279.625n {dvdd} 8778.625n {dvdd} 8779.625n 0)
+vth4 th4_source 0 PWL(0 {dvdd} 4778.625n {dvdd} 4779.625n 0 5278.625n 0 5279.625n {dvdd} 6278.625n {dvdd} 6279.625n 0 7278.625n 0 7279.625n {dvdd} 7778.625n {dvdd} 7779.625n 0)
+vth5 th5_source 0 PWL(0 {dvdd} 4278.625n {dvdd} 4279.625n 0 5278.625n 0 5279.625n {dvdd} 6278.625n {dvdd} 6279.625n 0 7278.625n 0 7279.625n {dvdd} 7778.625n {dvdd} 7779.625n 0 8278.625n 0 8279.625n {dvdd} 8778.625n {dvdd} 8779.625n 0)
+vth6 th6_source 0 PWL(0 {dvdd} 4278.625n {dvdd} 4279.625n 0 5278.625n 0 5279.625n {dvdd} 6278.625n {dvdd} 6279.625n 0 7278.625n 0 7279.625n {dvdd} 7778.625n {dvdd} 7779.625n 0 8278.625n 0 8279.625n {dvdd} 8778.625n {dvdd} 8779.625n 0)
+vth7 th7_source 0 PWL(0 {dvdd} 4278.625n {dvdd} 4279.625n 0 5278.625n 0 5279.625n {dvdd} 6278.625n {dvdd} 6279.625n 0)
 rth0 th0_source th0 1k
 rth1 th1_source th1 1k
 rth2 th2_source th2 1k
@@ -39,7 +44,7 @@ rth5 th5_source th5 1k
 rth6 th6_source th6 1k
 rth7 th7_source th7 1k
 
-xdut clk en tune th0 th1 th2 th3 th4 th5 th6 th7 trim0 trim1 trim2 chg en_a rst clk_q
+xdut clk en tune th0 th1 th2 th3 th4 th5 th6 th7 trim0 trim1 trim2 chg dis clk_t en_a rst clk_q
 + pwm_p pwm_n pwm_pb pwm_nb dvdd vss krimo_logic
 
 * next stages
@@ -50,22 +55,24 @@ xrefnb dvdd vref vss pwm_nb pwm_nb25 krimo_lsref
 xupen dvdd avdd vss en_a en33 en33b krimo_lsup
 xuprst dvdd avdd vss rst rst33 rst33b krimo_lsup
 xupclk dvdd avdd vss clk_q clk33 clk33b krimo_lsup
-ctrim0 trim0 vss 5f
-ctrim1 trim1 vss 5f
-ctrim2 trim2 vss 5f
-cchg chg vss 5f
+xupchg dvdd avdd vss chg chg33 chg33b krimo_lsup
+xupdis dvdd avdd vss dis dis33 dis33b krimo_lsup
+xupclkt dvdd avdd vss clk_t clkt33 clkt33b krimo_lsup
+xuptrim0 dvdd avdd vss trim0 trim33_0 trim33b_0 krimo_lsup
+xuptrim1 dvdd avdd vss trim1 trim33_1 trim33b_1 krimo_lsup
+xuptrim2 dvdd avdd vss trim2 trim33_2 trim33b_2 krimo_lsup
 
 .control
 save v(clk) v(en_a) v(rst) v(clk_q) v(pwm_p) v(pwm_n) v(pwm_pb) v(pwm_nb)
-+ v(trim0) v(trim1) v(trim2) v(chg) v(dvdd)
-tran 1n 12u 0 2n
++ v(trim0) v(trim1) v(trim2) v(chg) v(dis) v(clk_t) v(dvdd)
+tran 1n 10u 0 2n
 
 let vdd_logic = mean(v(dvdd))
 let half = vdd_logic/2
 let slot = 62.5e-9
 let hold_start = 1078.625e-9
-let run_start = 6078.625e-9
-let en_fall = 11700e-9
+let run_start = 4078.625e-9
+let en_fall = 9700e-9
 
 * hold length, from en_a rising to rst falling
 let t_en_a = -1
@@ -104,7 +111,7 @@ foreach window 1 2
     let te = 995e-9
   else
     let ts = en_fall + 50e-9
-    let te = 12e-6
+    let te = en_fall + 300e-9
   end
   meas tran dp max v(pwm_p) from=$&ts to=$&te
   meas tran dn max v(pwm_n) from=$&ts to=$&te
@@ -185,16 +192,60 @@ let te = run_start + 8*slot*5 - 5e-9
 meas tran joined min v(pwm_p) from=$&ts to=$&te
 let boundary_glitches = joined lt half
 
-let trim_code = 4*(v(trim2)[length(v(trim2)) - 1] gt half) + 2*(v(trim1)[length(v(trim1)) - 1] gt half) + (v(trim0)[length(v(trim0)) - 1] gt half)
-let chg_high = v(chg)[length(v(chg)) - 1] gt half
+* RC-tune SAR: three charges of 8 clocks from hold clocks 6, 20 and 34, each
+* followed half a clock later by the strobe, and dis low from each charge to its decision
+let sar_bad = 0
+let chg_err_clocks = 0
+let clkt_err_clocks = 0
+let dis_err_clocks = 0
+let bit = 0
+while bit lt 3
+  let n = bit + 1
+  let expect_rise = hold_start + (6 + 14*bit)*slot
+  meas tran c_rise when v(chg)=$&half rise=$&n from=$&hold_start
+  meas tran c_fall when v(chg)=$&half fall=$&n from=$&hold_start
+  meas tran t_rise when v(clk_t)=$&half rise=$&n from=$&hold_start
+  meas tran t_fall when v(clk_t)=$&half fall=$&n from=$&hold_start
+  meas tran d_fall when v(dis)=$&half fall=$&n from=$&hold_start
+  meas tran d_rise when v(dis)=$&half rise=$&n from=$&hold_start
+  let chg_err_clocks = max(chg_err_clocks, abs(c_rise - expect_rise)/slot)
+  let chg_err_clocks = max(chg_err_clocks, abs(c_fall - c_rise - 8*slot)/slot)
+  let clkt_err_clocks = max(clkt_err_clocks, abs(t_rise - c_fall - slot/2)/slot)
+  let clkt_err_clocks = max(clkt_err_clocks, abs(t_fall - t_rise - slot)/slot)
+  let dis_err_clocks = max(dis_err_clocks, abs(d_fall - c_rise)/slot)
+  let dis_err_clocks = max(dis_err_clocks, abs(d_rise - c_rise - 10*slot)/slot)
+  let bit = bit + 1
+end
+let ts = hold_start + 48*slot
+let te = en_fall
+meas tran late_chg max v(chg) from=$&ts to=$&te
+meas tran late_clkt max v(clk_t) from=$&ts to=$&te
+meas tran late_dis min v(dis) from=$&ts to=$&te
+let sar_bad = (late_chg gt half) + (late_clkt gt half) + (late_dis lt half)
+
+* trim code in run and after power-down
+let t_run = run_start + 1e-6
+meas tran run_t0 find v(trim0) at=$&t_run
+meas tran run_t1 find v(trim1) at=$&t_run
+meas tran run_t2 find v(trim2) at=$&t_run
+let trim_code = 4*(run_t2 gt half) + 2*(run_t1 gt half) + (run_t0 gt half)
+let t_pd = en_fall + 200e-9
+meas tran pd_t0 find v(trim0) at=$&t_pd
+meas tran pd_t1 find v(trim1) at=$&t_pd
+meas tran pd_t2 find v(trim2) at=$&t_pd
+let trim_pd = 4*(pd_t2 gt half) + 2*(pd_t1 gt half) + (pd_t0 gt half)
 
 echo "duty_err_slots = $&duty_err_slots"
 echo "centre_err_ns = $&centre_err_ns"
 echo "centre_skew_ns = $&centre_skew_ns"
 echo "clkq_bad = $&clkq_bad"
 echo "boundary_glitches = $&boundary_glitches"
+echo "chg_err_clocks = $&chg_err_clocks"
+echo "clkt_err_clocks = $&clkt_err_clocks"
+echo "dis_err_clocks = $&dis_err_clocks"
+echo "sar_bad = $&sar_bad"
 echo "trim_code = $&trim_code"
-echo "chg_high = $&chg_high"
+echo "trim_pd = $&trim_pd"
 
 * analog cost of the run
 let timepoints = length(time)

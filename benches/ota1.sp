@@ -8,14 +8,12 @@ iib ib 0 dc 10u
 xrcm1 vref vcm vss rppd w=1e-6 l=972.8e-6 m=1 b=0
 xrcm2 vcm vss vss rppd w=1e-6 l=972.8e-6 m=1 b=0
 
-* AC grounds: driver outputs at their average, x2 at VCM
+* AC grounds: driver outputs at their average
 vmid mid 0 {vref/2}
 rfbp mid fbp 25
 rfbn mid fbn 25
 rfbpb mid fbpb 25
 rfbnb mid fbnb 25
-rrgp mid rgp 25
-rrgn mid rgn 25
 
 * inputs at VCM through 10 ohm, plus a DC servo that holds op - on near zero
 * The servo's 1 s time constant keeps it out of the loop above a few Hz.
@@ -34,7 +32,7 @@ vtrim0 trim0 0 0
 vrst rst33 0 0
 ven en33 0 {vdd}
 
-xint1 inp inn fbp fbn fbpb fbnb rgp rgn op on cp cn cmo cmi vcm ib trim2 trim1 trim0 rst33 en33 avdd vss krimo_int1
+xint1 inp inn fbp fbn fbpb fbnb op on cp cn cmo cmi vcm ib trim2 trim1 trim0 rst33 en33 avdd vss krimo_int1
 
 * next stage: R12 of int2 into its virtual ground, estimated wire
 xr12p op x2gp vss rppd w=1e-6 l=478.5e-6 m=1 b=0

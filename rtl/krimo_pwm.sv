@@ -1,26 +1,40 @@
-// Code-to-PWM generator of the Krimo modulator.
+// Code-to-PWM generator and RC-tune sequencer of the Krimo modulator.
 //
 // The thermometer code from the eight comparators is counted once per 500 ns
 // period (eight 62.5 ns slots) and played in the next period as two pulses,
 // pwm_p for 4+q slots and pwm_n for 4-q slots, both centred on the boundary
 // between slots 3 and 4. Odd codes have edges on half slots, which the falling
 // clock edge launches. A low en clears everything asynchronously, and its
-// synchronised release starts an 80-clock hold with the analog part enabled and
-// the integrators in reset. An en glitch therefore always ends in a full hold.
+// synchronised release starts a 48-clock hold with the analog part enabled and
+// the integrators in reset, so an en glitch always ends in a full hold.
+// During the hold a three-bit SAR trims C1 and C2: for each bit it discharges
+// the replica (dis), charges it for a fixed count of clocks (chg), strobes the
+// tune comparator (clk_t) and keeps the bit when tune reports the replica above
+// its tap, which means the RC product is short.
 //
 // Timing exceptions for the flow:
-//   - pwm_odd_p and pwm_odd_n are clocked on the falling edge and take code,
-//     slot and running from rising-edge flops. These are half-cycle paths.
+//   - pwm_odd_p, pwm_odd_n and clk_t are clocked on the falling edge and take
+//     their inputs from rising-edge flops. These are half-cycle paths.
 //   - en is asynchronous. It clears or presets every flop and gates the outputs
 //     combinationally, so en to any output is a false path.
 
 module krimo_pwm (
     input  logic [10:0] in,   // {tune, th[7:0], en, clk}
-    output logic [10:0] out   // {trim[2:0], chg, en_a, rst, clk_q, pwm_nb, pwm_pb, pwm_n, pwm_p}
+    output logic [12:0] out   // {trim[2:0], chg, dis, clk_t, en_a, rst, clk_q, pwm_nb, pwm_pb, pwm_n, pwm_p}
 );
 
-    localparam int HoldClocks = 80;
+    localparam int HoldClocks = 48;
     localparam logic [6:0] HoldLast = 7'(HoldClocks - 1);
+
+    // RC-tune schedule in clocks: the SAR starts two clocks into the hold, and
+    // each bit takes a discharge, a charge and two clocks of comparison
+    localparam int TuneStart       = 2;
+    localparam int DischargeClocks = 4;
+    localparam int ChargeClocks    = 8;
+    localparam int StepClocks      = DischargeClocks + ChargeClocks + 2;
+    localparam logic [3:0] ChargeFirst = 4'(DischargeClocks);
+    localparam logic [3:0] CompareStep = 4'(DischargeClocks + ChargeClocks);
+    localparam logic [3:0] StepLast    = 4'(StepClocks - 1);
 
     logic       clk, en, tune;
     logic [7:0] th;
@@ -138,24 +152,85 @@ module krimo_pwm (
         else     strobe <= next_running && next_slot == 3'd7;
     end
 
-    // outputs
+    // PWM outputs
     // Even and odd pulses never switch at the same instant, so their OR is free of glitches.
     logic pwm_p, pwm_n;
     assign pwm_p = en & (pwm_even_p | pwm_odd_p);
     assign pwm_n = en & (pwm_even_n | pwm_odd_n);
 
-    // The RC-tune SAR will drive trim and chg. It must start 48 clocks after the
-    // hold begins, and the hold must then grow to 104 clocks, so that VCM has
-    // settled first. Its comparator needs a clock of its own at the 12th clock of chg.
+    // RC-tune SAR
+    // trim returns to mid-scale in power-down, and every hold trims again.
     logic [2:0] trim;
-    logic       chg;
-    assign trim = 3'b100;
-    assign chg  = 1'b0;
+    logic [1:0] tune_bit;
+    logic [3:0] tune_step;
+    logic       tuning;
 
-    assign out = {trim, chg, active, ~(active & running), en & strobe,
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) begin
+            trim      <= 3'b100;
+            tune_bit  <= 2'd2;
+            tune_step <= '0;
+            tuning    <= 1'b0;
+        end else if (asleep) begin
+            trim      <= 3'b100;
+            tune_bit  <= 2'd2;
+            tune_step <= '0;
+            tuning    <= 1'b0;
+        end else if (!running && !tuning && hold_count == 7'(TuneStart - 1)) begin
+            trim      <= 3'b100;
+            tune_bit  <= 2'd2;
+            tune_step <= '0;
+            tuning    <= 1'b1;
+        end else if (tuning && tune_step == StepLast) begin
+            // keep the trial bit when the replica charged past the tap
+            trim[tune_bit] <= tune;
+            tune_step      <= '0;
+            if (tune_bit == 2'd0) begin
+                tuning <= 1'b0;
+            end else begin
+                tune_bit <= tune_bit - 2'd1;
+                trim[tune_bit - 2'd1] <= 1'b1;
+            end
+        end else if (tuning) begin
+            tune_step <= tune_step + 4'd1;
+        end
+    end
+
+    // replica switches and the comparator strobe
+    // chg and dis come from flops so that they never glitch. clk_t rises half a
+    // clock after chg falls, so the charge switch is open before the comparator fires.
+    logic chg, dis, compare, clk_t;
+    logic next_tuning;
+    logic [3:0] next_step;
+
+    assign next_tuning = tuning ? !(tune_step == StepLast && tune_bit == 2'd0)
+                                : (!asleep && !running && hold_count == 7'(TuneStart - 1));
+    assign next_step   = (tuning && tune_step != StepLast) ? tune_step + 4'd1 : 4'd0;
+
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) begin
+            chg     <= 1'b0;
+            dis     <= 1'b1;
+            compare <= 1'b0;
+        end else begin
+            chg     <= next_tuning && next_step >= ChargeFirst && next_step < CompareStep;
+            dis     <= !(next_tuning && next_step >= ChargeFirst);
+            compare <= next_tuning && next_step == CompareStep;
+        end
+    end
+
+    always_ff @(negedge clk or negedge en) begin
+        if (!en) clk_t <= 1'b0;
+        else     clk_t <= compare;
+    end
+
+    // outputs
+    // en gates every output, so they are defined whenever en is low, even before
+    // the first clock edge.
+    logic [2:0] trim_out;
+    assign trim_out = en ? trim : 3'b100;
+
+    assign out = {trim_out, en & chg, ~en | dis, en & clk_t, active, ~(active & running), en & strobe,
                   active & ~pwm_n, active & ~pwm_p, pwm_n, pwm_p};
-
-    logic unused;
-    assign unused = tune;
 
 endmodule

@@ -8,8 +8,9 @@
 * en reaches the logic only once DVDD is valid, so every power-up starts with a hold
 xpor dvdd vss en en_q krimo_por
 
-* code-to-PWM logic; the RC tune is not built yet, so tune is tied low
-xlogic clk en_q vss th0 th1 th2 th3 th4 th5 th6 th7 trim0 trim1 trim2 chg en_a rst clk_q
+* code-to-PWM logic; the RC tune is not built yet, so tune is tied low and the
+* trim outputs are left open
+xlogic clk en_q vss th0 th1 th2 th3 th4 th5 th6 th7 trim0 trim1 trim2 chg dis clk_t en_a rst clk_q
 + pwm_p pwm_n pwm_pb pwm_nb dvdd vss krimo_logic
 
 * logic to AVDD
@@ -19,9 +20,9 @@ xupclk dvdd avdd vss clk_q clk33 clk33b krimo_lsup
 
 xbias avdd vss en33 en33b ib1 ib2 vcm vref krimo_bias
 
-* first integrator: x2 returns through Rg crossed, for the resonator
+* first integrator
 * C banks held at mid-scale (code 4) until the RC tune exists
-xint1 inp inn outp outn outp_b outn_b x2n x2p x1p x1n x1p x1n cm1 cm1 vcm ib1
+xint1 inp inn outp outn outp_b outn_b x1p x1n x1p x1n cm1 cm1 vcm ib1
 + avdd vss vss rst33 en33 avdd vss krimo_int1
 
 * second integrator: input feed-in and PWM feedback enter with the opposite sign

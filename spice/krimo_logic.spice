@@ -1,7 +1,7 @@
 * Code-to-PWM logic: Verilated krimo_pwm between bridges, kit buffers on the outputs
 
 .subckt krimo_logic clk en tune th0 th1 th2 th3 th4 th5 th6 th7
-+ trim0 trim1 trim2 chg en_a rst clk_q pwm_p pwm_n pwm_pb pwm_nb dvdd vss
++ trim0 trim1 trim2 chg dis clk_t en_a rst clk_q pwm_p pwm_n pwm_pb pwm_nb dvdd vss
 
 * input pins
 * One threshold pair serves DVDD 1.08 to 1.32 V, because the drivers swing rail to rail.
@@ -23,21 +23,23 @@ cth7 th7 vss 2.3f
 
 * verilated RTL
 * The shim takes vector bits most significant first: in[10] (tune) down to in[0] (clk),
-* and out[10] (trim2) down to out[0] (pwm_p). The delay stands for clock to output.
+* and out[12] (trim2) down to out[0] (pwm_p). The delay stands for clock to output.
 .model logic_core d_cosim simulation="$ROOT/build/logic/krimo_pwm.so" delay=200p
 acore [d_tune d_th7 d_th6 d_th5 d_th4 d_th3 d_th2 d_th1 d_th0 d_en d_clk]
-+ [d_trim2 d_trim1 d_trim0 d_chg d_en_a d_rst d_clk_q d_pwm_nb d_pwm_pb d_pwm_n d_pwm_p] logic_core
++ [d_trim2 d_trim1 d_trim0 d_chg d_dis d_clk_t d_en_a d_rst d_clk_q d_pwm_nb d_pwm_pb d_pwm_n d_pwm_p] logic_core
 
 * output stage
 * The internal swing is DVDD, so the kit buffers leak nothing at any corner.
 .model logic_out dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2}
 + input_load=1f t_rise=100p t_fall=100p
-aout [d_trim0 d_trim1 d_trim2 d_chg d_en_a d_rst d_clk_q d_pwm_p d_pwm_n d_pwm_pb d_pwm_nb]
-+ [i_trim0 i_trim1 i_trim2 i_chg i_en_a i_rst i_clk_q i_pwm_p i_pwm_n i_pwm_pb i_pwm_nb] logic_out
+aout [d_trim0 d_trim1 d_trim2 d_chg d_dis d_clk_t d_en_a d_rst d_clk_q d_pwm_p d_pwm_n d_pwm_pb d_pwm_nb]
++ [i_trim0 i_trim1 i_trim2 i_chg i_dis i_clk_t i_en_a i_rst i_clk_q i_pwm_p i_pwm_n i_pwm_pb i_pwm_nb] logic_out
 xtrim0 trim0 i_trim0 dvdd vss sg13g2_buf_1
 xtrim1 trim1 i_trim1 dvdd vss sg13g2_buf_1
 xtrim2 trim2 i_trim2 dvdd vss sg13g2_buf_1
 xchg chg i_chg dvdd vss sg13g2_buf_1
+xdis dis i_dis dvdd vss sg13g2_buf_1
+xclk_t clk_t i_clk_t dvdd vss sg13g2_buf_1
 xen_a en_a i_en_a dvdd vss sg13g2_buf_1
 xrst rst i_rst dvdd vss sg13g2_buf_1
 xclk_q clk_q i_clk_q dvdd vss sg13g2_buf_1

@@ -11,8 +11,8 @@ file mkdir $work
 # the bench's own schedule, in ns
 set slot 62.5
 set hold_start 1078.625
-set run_start 6078.625
-set en_fall 11700.0
+set run_start 4078.625
+set en_fall 9700.0
 set codes {0 1 0 4 4 -4 -3 3 -1 2 -2 -2}
 
 # Merge touching intervals and write a PWL with 0.1 ns edges centred on each switching time.
@@ -45,7 +45,7 @@ proc pwl {intervals {level 1.2}} {
 # Ideal outputs of the logic for the bench's stimulus. Options shift or break single signals.
 proc ideal {args} {
     global slot hold_start run_start en_fall codes
-    array set option {hold 80 shift_p {} shift_n {} swap 0 pd_pb 0}
+    array set option {hold 48 shift_p {} shift_n {} swap 0 pd_pb 0 charge 8 strobe 0.5 code 5}
     array set option $args
 
     set run_start_now [expr {$hold_start + $option(hold) * $slot}]
@@ -100,12 +100,43 @@ proc ideal {args} {
         lappend p_bar [list [expr {$en_fall + 100}] 12000]
     }
 
+    # RC-tune SAR: charges from hold clocks 6, 20 and 34, strobes after them,
+    # dis low from each charge to its decision; trim reaches the code at the
+    # last decision and returns to mid-scale at power-down
+    set chg {}
+    set clk_t {}
+    set dis [list [list 0 $hold_start]]
+    set last $hold_start
+    foreach bit {0 1 2} {
+        set rise [expr {$hold_start + (6 + 14 * $bit) * $slot}]
+        set fall [expr {$rise + $option(charge) * $slot}]
+        lappend chg [list $rise $fall]
+        lappend clk_t [list [expr {$fall + $option(strobe) * $slot}] [expr {$fall + ($option(strobe) + 1) * $slot}]]
+        lappend dis [list $last $rise]
+        set last [expr {$rise + 10 * $slot}]
+    }
+    lappend dis [list $last 12500]
+    set decided [expr {$hold_start + 44 * $slot}]
+    set trim {}
+    foreach bit {0 1 2} {
+        if {$option(code) & (1 << $bit) && $bit == 2} {
+            lappend trim [pwl {{0 12500}}]
+        } elseif {$option(code) & (1 << $bit)} {
+            lappend trim [pwl [list [list $decided $en_fall]]]
+        } elseif {$bit == 2} {
+            lappend trim [pwl [list [list 0 $decided] [list $en_fall 12500]]]
+        } else {
+            lappend trim [pwl {}]
+        }
+    }
+
     return [list \
         en_a [pwl [list [list $hold_start $en_fall]]] \
         rst [pwl [list [list 0 $run_start_now] [list $en_fall 12500]]] \
         clk_q [pwl $strobe] \
         pwm_p [pwl $p] pwm_n [pwl $n] pwm_pb [pwl $p_bar] pwm_nb [pwl $n_bar] \
-        trim0 [pwl {}] trim1 [pwl {}] trim2 [pwl {{0 12500}}] chg [pwl {}]]
+        trim0 [lindex $trim 0] trim1 [lindex $trim 1] trim2 [lindex $trim 2] \
+        chg [pwl $chg] dis [pwl $dis] clk_t [pwl $clk_t]]
 }
 
 # Run the bench's control block on the given sources and return its figures.
@@ -144,19 +175,35 @@ proc near {value expected tolerance} {
 
 test ideal-figures {ideal logic gives the exact answers} -body {
     set figures [measure ideal [ideal]]
-    list [near [dict get $figures hold_clocks] 80 0.001] \
+    list [near [dict get $figures hold_clocks] 48 0.001] \
         [near [dict get $figures duty_p_qp1] 0.625 0.001] [near [dict get $figures duty_n_qp1] 0.375 0.001] \
         [near [dict get $figures duty_p_qm3] 0.125 0.001] [near [dict get $figures duty_n_qp2_bubble] 0.25 0.001] \
         [expr {[dict get $figures duty_err_slots] < 0.01}] [expr {[dict get $figures centre_err_ns] < 0.02}] \
         [dict get $figures hold_state_bad] [dict get $figures run_state_bad] [dict get $figures pd_outputs_high] \
         [dict get $figures pd_state_bad] [dict get $figures clkq_bad] [dict get $figures boundary_glitches] \
-        [dict get $figures trim_code]
-} -result {1 1 1 1 1 1 1 0 0 0 0 0 0 4}
+        [expr {[dict get $figures chg_err_clocks] < 0.01}] [expr {[dict get $figures clkt_err_clocks] < 0.01}] \
+        [expr {[dict get $figures dis_err_clocks] < 0.01}] [dict get $figures sar_bad] \
+        [dict get $figures trim_code] [dict get $figures trim_pd]
+} -result {1 1 1 1 1 1 1 0 0 0 0 0 0 1 1 1 0 5 4}
 
-test hold-long {a hold one clock long reads 81} -body {
-    set figures [measure hold81 [ideal hold 81]]
-    near [dict get $figures hold_clocks] 81 0.001
+test hold-long {a hold one clock long reads 49} -body {
+    set figures [measure hold49 [ideal hold 49]]
+    near [dict get $figures hold_clocks] 49 0.001
 } -result 1
+
+test charge-short {a charge of 4 clocks in place of 8 reads 4 clocks off} -body {
+    set figures [measure charge4 [ideal charge 4]]
+    near [dict get $figures chg_err_clocks] 4 0.01
+} -result 1
+
+test strobe-early {a strobe with the falling edge of chg reads half a clock off} -body {
+    set figures [measure strobe0 [ideal strobe 0]]
+    near [dict get $figures clkt_err_clocks] 0.5 0.01
+} -result 1
+
+test trim-code {another code reads as that code, both orders of bits} -body {
+    list [dict get [measure code2 [ideal code 2]] trim_code] [dict get [measure code3 [ideal code 3]] trim_code]
+} -result {2 3}
 
 test centre-worst-either-order {the worst centring error wins in either order} -body {
     set first [measure centre_a [ideal shift_p {p 1 2.0} shift_n {n 8 -1.0}]]

@@ -10,8 +10,6 @@ C {ipin.sym} -400 60 0 0 {name=p3 lab=fbp}
 C {ipin.sym} -400 90 0 0 {name=p4 lab=fbn}
 C {ipin.sym} -400 120 0 0 {name=p5 lab=fbpb}
 C {ipin.sym} -400 150 0 0 {name=p6 lab=fbnb}
-C {ipin.sym} -400 180 0 0 {name=p7 lab=rgp}
-C {ipin.sym} -400 210 0 0 {name=p8 lab=rgn}
 C {opin.sym} -400 240 0 0 {name=p9 lab=op}
 C {opin.sym} -400 270 0 0 {name=p10 lab=on}
 C {iopin.sym} -400 300 0 0 {name=p11 lab=cp}
@@ -175,10 +173,6 @@ C {lab_pin.sym} 1900 600 0 0 {name=l94 lab=avdd}
 C {lab_pin.sym} 1940 630 0 0 {name=l95 lab=vgp}
 C {lab_pin.sym} 1940 600 0 0 {name=l96 lab=vss}
 T {6.4u = 13u * 32/65, so its Ron is 65/32 of the input switch} 1860 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 2160 600 0 0 {name=RGP w=0.5e-6 l=1923.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2160 570 0 0 {name=l97 lab=rgp}
-C {lab_pin.sym} 2160 630 0 0 {name=l98 lab=vgp}
-T {6.23 Mohm in rhigh, a fifth of the rppd area; its spread only moves the NTF zero} 2100 650 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 600 0 0 {name=CFP model=cap_cmim w=34.45e-6 l=34.45e-6 m=10 spiceprefix=X}
 C {lab_pin.sym} 2400 570 0 0 {name=l99 lab=vgp}
 C {lab_pin.sym} 2400 630 0 0 {name=l100 lab=cp}
@@ -367,10 +361,6 @@ C {lab_pin.sym} 1900 1700 0 0 {name=l220 lab=avdd}
 C {lab_pin.sym} 1940 1730 0 0 {name=l221 lab=vgn}
 C {lab_pin.sym} 1940 1700 0 0 {name=l222 lab=vss}
 T {6.4u = 13u * 32/65, so its Ron is 65/32 of the input switch} 1860 1750 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 2160 1700 0 0 {name=RGN w=0.5e-6 l=1923.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2160 1670 0 0 {name=l223 lab=rgn}
-C {lab_pin.sym} 2160 1730 0 0 {name=l224 lab=vgn}
-T {6.23 Mohm in rhigh, a fifth of the rppd area; its spread only moves the NTF zero} 2100 1750 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 1700 0 0 {name=CFN model=cap_cmim w=34.45e-6 l=34.45e-6 m=10 spiceprefix=X}
 C {lab_pin.sym} 2400 1670 0 0 {name=l225 lab=vgn}
 C {lab_pin.sym} 2400 1730 0 0 {name=l226 lab=cn}

@@ -5,13 +5,20 @@ module tb_krimo_pwm;
 
     localparam time HalfClock = 31250;
     localparam time Clock     = 2 * HalfClock;
-    localparam int  HoldClocks = 80;
+    localparam int  HoldClocks = 48;
+
+    // RC-tune schedule: from hold clock 2, three bits of 4 discharge, 8 charge
+    // and 2 compare clocks each
+    localparam int  TuneStart = 2;
+    localparam int  StepClocks = 14;
+    localparam int  ChargeFirst = 4;
+    localparam int  CompareStep = 12;
 
     logic       clk = 1'b0;
     logic       en = 1'b0;
     logic       tune = 1'b0;
     logic [7:0] th = 8'hff;
-    logic [10:0] out;
+    logic [12:0] out;
 
     krimo_pwm dut (.in({tune, th, en, clk}), .out(out));
 
@@ -22,8 +29,10 @@ module tb_krimo_pwm;
     wire       clk_q  = out[4];
     wire       rst    = out[5];
     wire       en_a   = out[6];
-    wire       chg    = out[7];
-    wire [2:0] trim   = out[10:8];
+    wire       clk_t  = out[7];
+    wire       dis    = out[8];
+    wire       chg    = out[9];
+    wire [2:0] trim   = out[12:10];
 
     always #HalfClock clk = ~clk;
 
@@ -44,25 +53,50 @@ module tb_krimo_pwm;
     int code = 0;
     int played[9];
 
+    // tune comparator model: the replica charges past its tap for every code up
+    // to target, so the SAR must end on target
+    int target = 5;
+    int trim_model = 4;
+    int tune_bit = 2;
+
     function automatic int ones(logic [7:0] bits);
         int count = 0;
         for (int k = 0; k < 8; k++) count += bits[k];
         return count;
     endfunction
 
-    always @(negedge en) phase = Down;
+    always @(negedge en) begin
+        phase = Down;
+        trim_model = 4;
+    end
+
+    // position in the SAR schedule of hold clock h, or -1 outside it
+    function automatic int tune_step(int h);
+        int step = h - TuneStart;
+        if (phase != Hold || step < 0 || step >= 3 * StepClocks) return -1;
+        return step % StepClocks;
+    endfunction
 
     always @(posedge clk) begin
         if (!en) begin
             phase = Down;
+            trim_model = 4;
         end else begin
             case (phase)
                 Down: phase = Sync;
                 Sync: begin
                     phase = Hold;
                     hold_edges = 0;
+                    trim_model = 4;
                 end
                 Hold: begin
+                    if (tune_step(hold_edges) == StepClocks - 1) begin
+                        tune_bit = 2 - (hold_edges - TuneStart) / StepClocks;
+                        if (tune) trim_model |= 1 << tune_bit;
+                        else      trim_model &= ~(1 << tune_bit);
+                        if (tune_bit > 0) trim_model |= 1 << (tune_bit - 1);
+                    end
+                    if (hold_edges + 1 == TuneStart) trim_model = 4;
                     hold_edges++;
                     if (hold_edges == HoldClocks) begin
                         phase = Run;
@@ -100,6 +134,7 @@ module tb_krimo_pwm;
 
     task automatic check_outputs(int half);
         logic p, n;
+        int step;
         p = phase == Run && centred(2 * slot + half, 4 + code);
         n = phase == Run && centred(2 * slot + half, 4 - code);
         compare("pwm_p", pwm_p, p);
@@ -109,9 +144,15 @@ module tb_krimo_pwm;
         compare("clk_q", clk_q, phase == Run && slot == 7);
         compare("rst", rst, phase != Run);
         compare("en_a", en_a, phase == Hold || phase == Run);
-        compare("chg", chg, 1'b0);
+
+        // replica switches, strobe and code
+        step = tune_step(hold_edges);
+        compare("chg", chg, step >= ChargeFirst && step < CompareStep);
+        compare("dis", dis, !(step >= ChargeFirst));
+        compare("clk_t", clk_t, half ? step == CompareStep : step == CompareStep + 1);
         checks++;
-        if (trim !== 3'b100) fail($sformatf("trim is %b, expected 100", trim));
+        if (trim !== 3'(trim_model)) fail($sformatf("trim is %b, expected %0d (phase %s, hold clock %0d)",
+                                                    trim, trim_model, phase.name(), hold_edges));
     endtask
 
     // every half slot, 1 ns before the next clock edge
@@ -137,6 +178,17 @@ module tb_krimo_pwm;
         holds++;
         if ($time - en_a_rise != HoldClocks * Clock)
             fail($sformatf("hold of %0d ps, expected %0d clocks", $time - en_a_rise, HoldClocks));
+    end
+
+    // The comparator decides about 20 ns after clk_t rises. Between decisions tune
+    // carries the wrong answer, so a sample taken at another time shows.
+    always @(posedge clk_t) begin
+        #20000;
+        tune = trim <= 3'(target);
+        @(posedge clk);
+        @(posedge clk);
+        #5000;
+        tune = ~tune;
     end
 
     // thermometer codes, with bubbles that keep the count of ones
@@ -194,7 +246,25 @@ module tb_krimo_pwm;
         @(posedge clk_q);
         #(2 * Clock);
 
-        if (holds != 3) fail($sformatf("%0d holds ended, expected 3", holds));
+        // every trim target, each after a power-down
+        for (int code = 0; code < 8; code++) begin
+            en = 1'b0;
+            target = code;
+            #(3 * Clock + 7000);
+            en = 1'b1;
+
+            // an en glitch in the middle of the SAR restarts it
+            if (code == 3) begin
+                #(20 * Clock);
+                en = 1'b0;
+                #40000;
+                en = 1'b1;
+            end
+            play(code - 4, 0);
+            if (trim !== 3'(code)) fail($sformatf("trim ended at %b, target %0d", trim, code));
+        end
+
+        if (holds != 11) fail($sformatf("%0d holds ended, expected 11", holds));
         for (int q = -4; q <= 4; q++)
             if (played[q + 4] == 0) fail($sformatf("code %0d never played", q));
         if (checks == 0) fail("no output was checked");
@@ -205,7 +275,7 @@ module tb_krimo_pwm;
 
     // stop a hung run
     initial begin
-        #(2000 * Clock);
+        #(4000 * Clock);
         fail("time-out");
         $display("failures = %0d", failures);
         $finish;

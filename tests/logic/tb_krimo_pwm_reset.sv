@@ -6,13 +6,14 @@ module tb_krimo_pwm_reset;
     localparam time HalfClock = 31250;
     localparam time Clock     = 2 * HalfClock;
 
-    // Every flop starts unknown here, and th and tune stay unknown until run,
-    // so an unknown that the clear misses or the hold lets through shows up.
+    // Every flop starts unknown here, th stays unknown until run and tune outside
+    // the SAR's decisions, so an unknown that the clear misses or the hold lets
+    // through shows up.
     logic        clk = 1'b0;
     logic        en;
     logic        tune;
     logic [7:0]  th;
-    logic [10:0] out;
+    logic [12:0] out;
 
     krimo_pwm dut (.in({tune, th, en, clk}), .out(out));
 
@@ -37,6 +38,18 @@ module tb_krimo_pwm_reset;
             if (cleared) sample();
             #HalfClock;
         end
+    end
+
+    // tune is known only around each SAR decision, two clocks after clk_t rises
+    bit decision = 0;
+    always @(posedge out[7]) begin
+        #20000;
+        tune = decision;
+        decision = ~decision;
+        @(posedge clk);
+        @(posedge clk);
+        #5000;
+        tune = 1'bx;
     end
 
     initial begin
