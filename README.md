@@ -83,6 +83,7 @@ list.
 | `make test` | the same set-up, then the measurement, loop-gain and logic tests |
 | `make sim BENCH=ota1 CORNER=slow_hot` | one bench at one corner while designing |
 | `make signoff` | `signoff run signoff/krimo.toml`, every row at every corner |
+| `make loop` | the behavioural loop's design sweep (SNDR against RC, window shares at DC), about 4 minutes, into `build/loop/loop.md` |
 
 `.ci/run` runs `make test` and then `signoff run` on every configuration in
 `signoff/`, and prints the pending list and its own time.
