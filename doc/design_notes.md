@@ -195,3 +195,179 @@ chopped ota1 is the planned cure.
 at vin = 0, seeds 3 and 5 stop at 10.2 and 13.3 µs with no recorded cause. The
 other ten give -1.14 to 1.25 mV of input offset. The stretch row is therefore
 not measured, and the case is open in the pending list.
+
+## Behavioural loop
+
+`scripts/loop.tcl` models the loop with ideal blocks so that we can weigh element
+values before int1 is drawn. It holds the two integrators as krimo.spice wires
+them, the nine-level quantizer, the code-to-PWM mapping of krimo_pwm and the PWM
+feedback. Differentially, with vout = outp - outn,
+
+    C1 dx1/dt = vout/Rfb1 - vin/Rin + x2/Rg
+    C2 dx2/dt = vin/Rin2 - vout/Rfb2 - x1/R12
+
+int1 takes the resonator from x2 crossed (rgp from x2n), and int2 takes the input
+and the feedback with the opposite sign, so x1 carries the error and x2 the
+signal. vout is constant over each of the 16 half slots of a period, so the loop
+steps exactly from one half slot to the next with the state-transition matrix
+Φ = cos(ωh)·I + sin(ωh)/ω·A and its integral, where ω is the resonator's
+frequency (Φ = I + h·A without Rg). A sine input goes in through its exact
+forced response. A run starts as the logic does after the hold: both
+integrators at zero, code 0 in the first period, and the first sample at the
+start of slot 7. One factor scales every R·C of the loop. The spectrum comes
+from math::fourier of tcllib, which takes about 1 s for 65 536 points.
+`scripts/loop_measure.tcl` has the SNDR and the window figures, and `make loop`
+runs the sweep below into build/loop/loop.md in about 4 minutes.
+
+The model takes the plan's element values. A .op and .ac of the kit's devices
+at tt and 27 °C (a scratch deck, not kept in the repository) gives the
+netlists' own.
+
+| element | model (differential) | netlist at tt |
+|---|---|---|
+| Rin | 20 kΩ | 8 rppd units of 2478 Ω and a 188 Ω switch, 20.01 kΩ |
+| Rfb1 | 20.3125 kΩ, legs of 40.625 kΩ | legs of 40.65 kΩ with the dummy switch |
+| C1 | 25 pF | 14 cap_cmim units at trim code 4, 25.000 pF |
+| R12 | 123 kΩ | 123.0 kΩ |
+| Rfb2 | 83.5 kΩ, legs of 167 kΩ | legs of 167.1 kΩ |
+| Rin2 | Rfb2/G = 82.2 kΩ | 82.25 kΩ |
+| C2 | 10 pF | 10.001 pF |
+| Rg | 6.230 MΩ | rhigh of 0.5 × 1923.9 µm |
+| thresholds | ±1, ±3, ±5, ±7 × 125 mV on x2 | taps at (13 + 2k)/40 of VREF |
+
+We took Rg from the kit's model. Its rhigh reads 6.230 MΩ rather than the 5.2 MΩ
+that 1360 Ω/sq over the drawn 0.5 µm width suggests, which is 1360 Ω/sq over an
+effective width of 0.42 µm. That value puts the resonator at
+1/(2π·√(Rg·C1·R12·C2)) = 11.50 kHz, the plan's NTF zero.
+
+### SNDR against RC
+
+SNDR at -1 dBFS (1.7825 V peak), on the bin nearest 1 kHz (1007.08 Hz) of a 65
+536-code record after 1024 settling periods, Hann window, 20 Hz to 20 kHz with
+harmonics counted as distortion. Each figure is the mean over four starting phases
+of the tone, with their range (`make loop`).
+
+| RC scale | without Rg (dB) | with Rg (dB) | plan, without Rg (dB) |
+|---|---|---|---|
+| 0.76 | 86.5 (85.9 to 87.2) | 87.4 (87.4 to 87.6) | |
+| 0.82 | 89.6 (88.9 to 90.0) | 88.1 (88.1 to 88.2) | 89.1 |
+| 0.9 | 89.7 (89.1 to 90.0) | 86.9 (86.6 to 87.2) | 90.8 |
+| 0.95 | 89.2 (88.9 to 89.5) | 86.6 (86.5 to 86.8) | |
+| 1.0 | 87.6 (87.2 to 88.1) | 86.0 (85.7 to 86.1) | 88.8 (86.0 with Rg) |
+| 1.05 | 86.3 (86.0 to 86.5) | 85.4 (85.2 to 85.6) | 86.5 |
+| 1.1 | 84.3 (84.1 to 84.6) | 84.8 (84.6 to 85.0) | 85.1 |
+| 1.24 | 81.5 (80.8 to 81.9) | 83.1 (82.6 to 83.6) | 81.6 |
+
+Our loop agrees with the plan with Rg at ×1.0 and without it at ×1.24. Without Rg
+it reads 0.2 to 1.2 dB lower from ×0.9 to ×1.1 and 0.5 dB higher at ×0.82. The
+starting phase alone moves a figure by up to 1.3 dB, so one record of the plan's
+kind can land anywhere in such a range. Our band also starts at bin 3 (92 Hz),
+because the Hann window spreads DC over bins 0 to 2, and the plan does not say how
+it treated the bottom of the band or the harmonics. The shape is the plan's: the
+best SNDR lies near ×0.9, it falls by 3.3 dB from ×1.0 to ×1.1, and Rg costs 1.6
+dB at ×1.0 while it helps only at the ends (×0.76, and ×1.1 and above). Inside the
+trim's ±5 % the loop without Rg stays between 86.3 and 89.2 dB against the
+specification's 85 dB, but the slow end is 0.2 dB under the plan's 86.5 dB budget.
+
+### Windows at DC
+
+Share of 16-period window positions at ±1 V that read more than 1 % of full scale
+off the resistor-ratio ideal, a window reading mean(q)·VREF/(4·G). The record is
+4096 codes after 32 periods, the gain error is put on int1's input resistor, and
+the worst window is in parentheses (`make loop`).
+
+| RC scale | gain error | without Rg, +1 V | without Rg, -1 V | with Rg, +1 V | with Rg, -1 V |
+|---|---|---|---|---|---|
+| 0.82 | 0.1 % | 54.3 % (+5.77) | 54.3 % (-5.77) | 50.3 % (-5.77) | 50.3 % (+5.77) |
+| 1.0 | 0.1 % | 27.0 % (+1.92) | 27.0 % (-1.92) | 26.1 % (+1.92) | 26.1 % (-1.92) |
+| 1.24 | 0.1 % | 17.2 % (+1.92) | 17.2 % (-1.92) | 18.7 % (+1.92) | 18.7 % (-1.92) |
+| 1.0 | none | 0 | 0 | 27.2 % (+1.92) | 27.2 % (-1.92) |
+
+Without Rg and without error every window is exact, as the window identity says.
+Rg alone slips as many windows as a 0.1 % gain error. Below nominal RC the slips
+grow to three codes (5.77 %) in a window, so the fast end of the RC spread is
+worse for the dc row than the slow end.
+
+### Element values
+
+No element value of int1 needs to move before it is drawn. G = 65/64 is exact in
+the loop (the ideal loop's windows are all exact at ±1 V), and the sweep confirms
+that Rg should go. A larger a1 does buy SNDR (R12 divided by the factor, means
+over four phases, `make loop`):
+
+| a1 factor | RC 1.0 (dB) | RC 1.05 (dB) |
+|---|---|---|
+| 0.9 | 86.8 | 84.8 |
+| 1.0 | 87.6 | 86.3 |
+| 1.1 | 88.7 | 87.3 |
+| 1.2 | 89.4 | 88.3 |
+
+A 10 % larger a1 (R12 of about 112 kΩ) would lift the trim's slow end above the
+86.5 dB budget, but it would put the fast end of the trim close to the a1 of RC
+×0.9, where the plan found the 3.85 % offset pops. We leave a1 and a2 as they are.
+The thresholds are a different matter: the transistor quantizer does not decide at
+its nominal thresholds, which is the subject of the next entry, and that should be
+mended in the quantizer before the RC tune's target is set.
+
+### Why the transistor loop runs hot
+
+**The first codes after the hold at tt look like an ideal loop at RC ×0.74.** The
+dc bench at tt and vin = 1 V plays 4 1 1 2 2 1 3 0 2 after the hold. The ideal
+loop from zero plays 3 2 1 2 2 2 1 1 2 at ×1.0, and matches all nine codes only at
+×0.74 with Rg (×0.75 to ×0.76 without). From ×0.76 to ×0.82 it matches the first
+six. We reran the dc bench at tt with x1, x2, the taps, clk33, rst33, th[7:0] and
+one comparator's internal nodes saved (extra saves in a scratch copy of the deck,
+about 2.5 minutes a run), and went through the candidates.
+
+| candidate | what we found at tt |
+|---|---|
+| kit R and C | RC ×1.00 from the devices' .op and .ac, see the table above |
+| first period | plays code 0 (its period average is 0.000 codes) |
+| release from reset | x1 = -29.4 mV and x2 = +14.7 mV when rst33 falls, from the input current through the reset switches during the hold |
+| reset charge injection | no step above 0.5 mV on x1 or x2 at the release |
+| trim switches | static, since trim is tied to code 4 until the RC tune exists |
+| comparator timing | clk33 crosses mid-rail 438.8 ns into the period (1.3 ns late), the latch splits 0.3 ns later |
+| integrators | replaying the bench's own codes from its release state through the ideal ×1.0 loop gives x1 within 20 mV and x2 within 29 mV of the bench over 12 periods (×0.76 is 0.3 V off) |
+| ladder, static | taps within 0.2 mV of (13 + 2k)/40 of VREF before each strobe |
+| ladder, at the decision | taps kicked by +0.15 (t8) to +0.33 V (t1), x2 by +0.10 V common mode and -0.05 V differential |
+
+So the loop filter sits at its element values and the quantizer is what runs hot.
+The bench's decisions against its own x2 at the strobe bracket the thresholds at
+0.25 to 0.29 V for +3u (nominal 0.375 V), 0.449 to 0.454 V for +5u (0.625 V) and
+below 0.70 V for +7u (0.875 V), so the outer thresholds sit at about 0.72 of
+nominal. The ideal loop at ×1.0 with the outer thresholds at 0.72 of nominal and
+the bench's release state plays exactly 4 1 1 2 2 1 3 0 2. Without the release
+state it plays 4 1 0 4 1 1 2 2 0, so the first code comes from the quantizer and
+the next two from the release. The plan asks the reset switches to leave less than
+1 mV of differential charge. Their injection does, but at ±1 V the input current
+through their on-resistance leaves 29 mV on C1 and 15 mV on C2 at the release.
+
+**Cause: kickback of the flash comparators moves the thresholds.** When clk33
+rises, each krimo_cmp's PMOS tail node swings from about 1.1 V to 3 V in 0.3 ns
+and couples through the gate capacitance of the input pairs into x2 and into the
+ladder taps. A tap is a 40 fF wire behind 55 to 62 kΩ of ladder, so it jumps by
+0.34 to 0.54 V at its peak, while x2, driven by ota2, moves by 0.1 V. The low taps, whose
+input devices conduct harder, jump the most. The dual-difference comparator
+balances the two differences exactly only while both pairs sit at the same common
+mode, and during the decision the reference of the +7u comparator has shrunk from
+0.875 to 0.69 V and its common mode has risen 0.24 V against x2's 0.10 V. A
+scratch deck of krimo_quant alone with a 1 kΩ source on x2 shows the same
+movement, but smaller because x2 then kicks nearly as much as the taps (+1u to +7u
+at 0.11, 0.33, 0.56 and 0.82 V). With 5 pF on every tap the thresholds move the
+other way (+1u at 0.18 V, +3u at 0.53 V), and a scratch copy of the dc bench
+with those capacitors plays 2 3 2 1 2 2 1 1 2, so decoupling the taps alone is no cure. The cmp bench
+cannot see this because it feeds all four inputs through 1 kΩ, and the ladder
+bench loads the taps statically. This is also why the codes of the whole-macro
+run visit 0 and 3 (Codes in the loop, above): x2 swings as the ideal loop says,
+and the quantizer reads it against thresholds that are too narrow.
+
+With the outer thresholds at 0.72 of nominal the behavioural loop at ×1.0 without
+Rg gives 87.7 dB (86.8 to 88.2), so SNDR does not suffer, but with a 0.1 % gain
+error 54.9 % of the windows at +1 V read off and the worst reads 3.85 %, against
+27.0 % and 1.92 % with nominal thresholds (`make loop`). The thresholds also move
+with the tap and x2 impedances, which change over corners and will change again
+with the drawn int2. The comparator needs its inputs isolated from the tail swing,
+for example by a preamplifier or a tail node held near its working voltage, and a
+quantizer bench that drives the taps from the ladder and x2 from ota2's output
+impedance. Nothing was changed in the circuit, and the fault stands in the pending
+list.
