@@ -36,13 +36,12 @@ ven en33 0 {vdd}
 
 xint2 inp inn fbp fbn fbpb fbnb x1p x1n op on cp cn cmo cmi vcm ib trim2 trim1 trim0 rst33 en33 avdd vss krimo_int2
 
-* next stages: eight comparator inputs and wire per side, Rg into int1's virtual ground
-cquantp op 0 0.16p
-cquantn on 0 0.16p
+* next stage: the quantizer's input filter with eight comparator inputs behind it, and wire
+xqin op on xqp xqn vss krimo_qin
+cquantp xqp 0 0.16p
+cquantn xqn 0 0.16p
 cwirep op 0 0.2p
 cwiren on 0 0.2p
-xrgp op mid vss rhigh w=0.5e-6 l=1923.9e-6 m=1 b=0
-xrgn on mid vss rhigh w=0.5e-6 l=1923.9e-6 m=1 b=0
 
 * loop breaks: op to cp and on to cn (driven differentially), cmo to cmi
 vinjp op cp dc 0 ac 0

@@ -287,6 +287,40 @@ proc ::measure::grid_origin {times values vref after} {
     error "measure: no whole pulse after $after s"
 }
 
+# Loop start: the last time a reset falls through half its supply and stays
+# low to the record's end, in us; 1000 when the reset is high at the end
+proc ::measure::release_us {times values supplies} {
+    if {[llength $values] != [llength $times] || [llength $supplies] != [llength $times]} {
+        error "measure: reset and supply columns do not match the time column"
+    }
+    set last [expr {[llength $times] - 1}]
+    if {[lindex $values $last] > 0.5 * [lindex $supplies $last]} {
+        return 1000.0
+    }
+    for {set index $last} {$index > 0} {incr index -1} {
+        set previous [expr {$index - 1}]
+        set level [expr {[lindex $values $previous] - 0.5 * [lindex $supplies $previous]}]
+        if {$level > 0} {
+            set here [expr {[lindex $values $index] - 0.5 * [lindex $supplies $index]}]
+            set t0 [lindex $times $previous]
+            set t1 [lindex $times $index]
+            return [expr {1e6 * ($t0 + ($t1 - $t0) * $level / ($level - $here))}]
+        }
+    }
+    error "measure: the reset is never high in the record"
+}
+
+# Binary code of logic columns, most significant first, at a time
+proc ::measure::code_at {table names supply time} {
+    set times [dict get $table time]
+    set threshold [expr {0.5 * [measure::value_at $times [dict get $table $supply] $time]}]
+    set code 0
+    foreach name $names {
+        set code [expr {2 * $code + ([measure::value_at $times [dict get $table $name] $time] > $threshold)}]
+    }
+    return $code
+}
+
 proc ::measure::print {figures names} {
     foreach name $names {
         puts [format "%s = %.6g" $name [dict get $figures $name]]

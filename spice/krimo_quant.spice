@@ -5,15 +5,18 @@
 .subckt krimo_quant xp xn clk33 en33 en33b th0 th1 th2 th3 th4 th5 th6 th7 avdd dvdd vref vss
 xladder vref vss en33 t1 t2 t3 t4 t5 t6 t7 t8 krimo_ladder
 
+* x2 through its filter, so that the strobes kick it as they kick the taps
+xqin xp xn xqp xqn vss krimo_qin
+
 * comparators, rp - rn is the threshold
-xcmp0 avdd vss clk33 en33b xp xn t1 t8 q0 qb0 krimo_cmp
-xcmp1 avdd vss clk33 en33b xp xn t2 t7 q1 qb1 krimo_cmp
-xcmp2 avdd vss clk33 en33b xp xn t3 t6 q2 qb2 krimo_cmp
-xcmp3 avdd vss clk33 en33b xp xn t4 t5 q3 qb3 krimo_cmp
-xcmp4 avdd vss clk33 en33b xp xn t5 t4 q4 qb4 krimo_cmp
-xcmp5 avdd vss clk33 en33b xp xn t6 t3 q5 qb5 krimo_cmp
-xcmp6 avdd vss clk33 en33b xp xn t7 t2 q6 qb6 krimo_cmp
-xcmp7 avdd vss clk33 en33b xp xn t8 t1 q7 qb7 krimo_cmp
+xcmp0 avdd vss clk33 en33b xqp xqn t1 t8 q0 qb0 krimo_cmp
+xcmp1 avdd vss clk33 en33b xqp xqn t2 t7 q1 qb1 krimo_cmp
+xcmp2 avdd vss clk33 en33b xqp xqn t3 t6 q2 qb2 krimo_cmp
+xcmp3 avdd vss clk33 en33b xqp xqn t4 t5 q3 qb3 krimo_cmp
+xcmp4 avdd vss clk33 en33b xqp xqn t5 t4 q4 qb4 krimo_cmp
+xcmp5 avdd vss clk33 en33b xqp xqn t6 t3 q5 qb5 krimo_cmp
+xcmp6 avdd vss clk33 en33b xqp xqn t7 t2 q6 qb6 krimo_cmp
+xcmp7 avdd vss clk33 en33b xqp xqn t8 t1 q7 qb7 krimo_cmp
 
 * down to the logic's rail
 xdn0 avdd dvdd vss q0 th0 krimo_lsdn

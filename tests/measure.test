@@ -241,4 +241,37 @@ test grid-origin-none {no pulse fails} -body {
     measure::grid_origin {0 1e-6 2e-6} {0 0 0} {2.5 2.5 2.5} 0
 } -returnCodes error -match glob -result {*no whole pulse*}
 
+# Loop start and trim code
+
+test release-known {a reset falling at 4.5 us reads 4.5} -body {
+    set times {0 1e-6 4.4e-6 4.6e-6 8e-6}
+    set rst {0 3.3 3.3 0 0}
+    near [measure::release_us $times $rst [lrepeat 5 3.3]] 4.5 1e-9
+} -result 1
+
+test release-last-fall {an early glitch low is not the start, the last fall is} -body {
+    set times {0 1e-6 2e-6 3e-6 5e-6 5.2e-6 9e-6}
+    set rst {0 3.0 0 3.0 3.0 0 0}
+    near [measure::release_us $times $rst [lrepeat 7 3.0]] 5.1 1e-9
+} -result 1
+
+test release-never {a reset still high at the end reads 1000} -body {
+    measure::release_us {0 1e-6 2e-6} {0 3.3 3.3} {3.3 3.3 3.3}
+} -result 1000.0
+
+test release-mismatched {columns of other lengths fail} -body {
+    measure::release_us {0 1e-6 2e-6} {0 3.3} {3.3 3.3 3.3}
+} -returnCodes error -match glob -result {*do not match*}
+
+test code-weights {bits read most significant first, with their weights} -body {
+    set table [dict create time {0 1e-6} avdd {3.3 3.3} b2 {0 3.3} b1 {0 0} b0 {3.3 0}]
+    list [measure::code_at $table {b2 b1 b0} avdd 1e-6] [measure::code_at $table {b2 b1 b0} avdd 0] \
+        [measure::code_at $table {b0 b1 b2} avdd 1e-6]
+} -result {4 1 1}
+
+test code-outside {a time outside the record fails} -body {
+    set table [dict create time {0 1e-6} avdd {3.3 3.3} b0 {0 0}]
+    measure::code_at $table {b0} avdd 2e-6
+} -returnCodes error -match glob -result {*outside the record*}
+
 cleanupTests
