@@ -142,28 +142,28 @@ C {lab_pin.sym} -20 1600 0 0 {name=l82 lab=en33}
 C {lab_pin.sym} 20 1630 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 20 1600 0 0 {name=l84 lab=vss}
 T {enable switch of about 35 ohm keeps the taps within 0.25 mV} -60 1670 0 0 0.2 0.2 {}
-T {1 pF on every tap: two comparators kick it by a quarter of what eight kick x2 behind its 4 pF} 0 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1900 0 0 {name=CT1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+T {0.25 pF on every tap: two comparators kick it, against eight on x2 behind its 1.1 pF, and the string still settles within 1 us} 0 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1900 0 0 {name=CT1 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1870 0 0 {name=lt1a lab=t1}
 C {lab_pin.sym} 0 1930 0 0 {name=lt1b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 240 1900 0 0 {name=CT2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 240 1900 0 0 {name=CT2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 240 1870 0 0 {name=lt2a lab=t2}
 C {lab_pin.sym} 240 1930 0 0 {name=lt2b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 480 1900 0 0 {name=CT3 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 1900 0 0 {name=CT3 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 1870 0 0 {name=lt3a lab=t3}
 C {lab_pin.sym} 480 1930 0 0 {name=lt3b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 720 1900 0 0 {name=CT4 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 1900 0 0 {name=CT4 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 720 1870 0 0 {name=lt4a lab=t4}
 C {lab_pin.sym} 720 1930 0 0 {name=lt4b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 960 1900 0 0 {name=CT5 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 1900 0 0 {name=CT5 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 1870 0 0 {name=lt5a lab=t5}
 C {lab_pin.sym} 960 1930 0 0 {name=lt5b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 1900 0 0 {name=CT6 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1900 0 0 {name=CT6 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1870 0 0 {name=lt6a lab=t6}
 C {lab_pin.sym} 1200 1930 0 0 {name=lt6b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1440 1900 0 0 {name=CT7 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 1900 0 0 {name=CT7 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 1870 0 0 {name=lt7a lab=t7}
 C {lab_pin.sym} 1440 1930 0 0 {name=lt7b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1680 1900 0 0 {name=CT8 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 1900 0 0 {name=CT8 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1680 1870 0 0 {name=lt8a lab=t8}
 C {lab_pin.sym} 1680 1930 0 0 {name=lt8b lab=vss}

@@ -10,17 +10,17 @@ C {opin.sym} -300 60 0 0 {name=p3 lab=xqp}
 C {opin.sym} -300 90 0 0 {name=p4 lab=xqn}
 C {iopin.sym} -300 120 0 0 {name=p5 lab=vss}
 T {x2 reaches the eight comparators through an RC, so that each strobe kicks x2 by as much as it kicks a ladder tap and the thresholds keep their scale} -300 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RQP w=1e-6 l=7.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RQP w=1e-6 l=30.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=xp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=xqp}
-T {2 k: 8 ns with the cap, short against the 0.625 Ts loop delay} -60 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 240 0 0 0 {name=CQP model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+T {8 k: 10 ns with the cap, long against the comparator decision and short against the 0.625 Ts loop delay} -60 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 240 0 0 0 {name=CQP model=cap_cmim w=27.1e-6 l=27.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 240 -30 0 0 {name=l3 lab=xqp}
 C {lab_pin.sym} 240 30 0 0 {name=l4 lab=vss}
-T {4 pF: eight gates kick it, against 1 pF and two gates on each tap} 180 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RQN w=1e-6 l=7.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.1 pF: with its wire and eight gates, four times a tap with its wire and two gates} 180 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RQN w=1e-6 l=30.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l5 lab=xn}
 C {lab_pin.sym} 0 330 0 0 {name=l6 lab=xqn}
-C {sg13g2_pr/cap_cmim.sym} 240 300 0 0 {name=CQN model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 240 300 0 0 {name=CQN model=cap_cmim w=27.1e-6 l=27.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 240 270 0 0 {name=l7 lab=xqn}
 C {lab_pin.sym} 240 330 0 0 {name=l8 lab=vss}
