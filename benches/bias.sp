@@ -1,4 +1,4 @@
-krimo bias: start-up after enable and after a supply ramp, bias current, vcm, disabled current
+krimo bias: start-up after enable, supply ramps and a supply dip, bias current, vcm, disabled current
 
 vss vss 0 0
 
@@ -11,10 +11,21 @@ ren en_source en33 1k
 renb enb_source en33b 1k
 xstep avdd1 vss en33 en33b ib1_step ib2_step vcm_step vref1 krimo_bias
 
-* AVDD and VREF ramp from 1 us to 2 us, with the enable tied to AVDD
+* en tied high in the three supply cases below
+* AVDD and VREF ramp together from 1 us to 2 us
 vavdd2 avdd2 0 pwl(0 0 1u 0 2u {vdd})
 vvref2 vref2 0 pwl(0 0 1u 0 2u {vref})
 xramp avdd2 vss avdd2 vss ib1_ramp ib2_ramp vcm_ramp vref2 krimo_bias
+
+* AVDD and VREF ramp together from 1 us to 101 us
+vavdd3 avdd3 0 pwl(0 0 1u 0 101u {vdd})
+vvref3 vref3 0 pwl(0 0 1u 0 101u {vref})
+xslow avdd3 vss avdd3 vss ib1_slow ib2_slow vcm_slow vref3 krimo_bias
+
+* AVDD up in 1 us, then 2 us at 1.0 V from 10.1 us to 12.1 us; VREF stays up
+vavdd4 avdd4 0 pwl(0 0 1u 0 2u {vdd} 10u {vdd} 10.1u 1.0 12.1u 1.0 12.2u {vdd})
+vvref4 vref4 0 pwl(0 0 1u 0 2u {vref})
+xdip avdd4 vss avdd4 vss ib1_dip ib2_dip vcm_dip vref4 krimo_bias
 
 * integrator loads: a diode-connected PMOS on each output
 xload1_step ib1_load_step ib1_load_step avdd1 avdd1 sg13_hv_pmos w=10u l=1u ng=1 m=1
@@ -23,10 +34,18 @@ xload2_step ib2_step ib2_step avdd1 avdd1 sg13_hv_pmos w=10u l=1u ng=1 m=1
 xload1_ramp ib1_load_ramp ib1_load_ramp avdd2 avdd2 sg13_hv_pmos w=10u l=1u ng=1 m=1
 vib1_ramp ib1_load_ramp ib1_ramp 0
 xload2_ramp ib2_ramp ib2_ramp avdd2 avdd2 sg13_hv_pmos w=10u l=1u ng=1 m=1
+xload1_slow ib1_load_slow ib1_load_slow avdd3 avdd3 sg13_hv_pmos w=10u l=1u ng=1 m=1
+vib1_slow ib1_load_slow ib1_slow 0
+xload2_slow ib2_slow ib2_slow avdd3 avdd3 sg13_hv_pmos w=10u l=1u ng=1 m=1
+xload1_dip ib1_load_dip ib1_load_dip avdd4 avdd4 sg13_hv_pmos w=10u l=1u ng=1 m=1
+vib1_dip ib1_load_dip ib1_dip 0
+xload2_dip ib2_dip ib2_dip avdd4 avdd4 sg13_hv_pmos w=10u l=1u ng=1 m=1
 
 * CMFB reference gates
 cvcm_step vcm_step 0 100f
 cvcm_ramp vcm_ramp 0 100f
+cvcm_slow vcm_slow 0 100f
+cvcm_dip vcm_dip 0 100f
 
 .include bias_start.inc
 .end

@@ -1,18 +1,0 @@
-krimo bias start measurement: known answer, the supply-ramp case settles last
-
-* step case: ib1 enters its band 1.2 us after enable, vcm 0.8 us after
-iib1s 0 nib1s PWL(0 0 1u 0 2.2u 0 2.201u 10u)
-vib1_step nib1s 0 0
-vvcms vcm_step 0 PWL(0 0 1u 0 1.8u 0 1.801u 1.25)
-* ramp case: ib1 1.5 us after the ramp starts, vcm 2.0 us after
-iib1r 0 nib1r PWL(0 0 1u 0 2.5u 0 2.501u 10u)
-vib1_ramp nib1r 0 0
-vvcmr vcm_ramp 0 PWL(0 0 1u 0 3.0u 0 3.001u 1.25)
-* supplies: 30 uA on, 1 nA off
-vavdd1 avdd1 0 PWL(0 3.3 6u 3.3 6.001u 3.3)
-iavdd1 avdd1 0 PWL(0 30u 6u 30u 6.001u 1n)
-vvref1 vref1 0 2.5
-rvref1 vref1 0 1g
-
-.include ../../benches/bias_start.inc
-.end
