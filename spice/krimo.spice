@@ -6,7 +6,7 @@
 .subckt krimo inp inn outp outn en clk avdd dvdd vref vss
 
 * en reaches the logic only once DVDD is valid, so every power-up starts with a hold
-xpor dvdd vss en en_q krimo_por
+xpor avdd dvdd vss en en_q krimo_por
 
 * code-to-PWM logic; the RC tune is not built yet, so tune is tied low
 xlogic clk en_q vss th0 th1 th2 th3 th4 th5 th6 th7 trim0 trim1 trim2 chg en_a rst clk_q

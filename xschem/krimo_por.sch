@@ -4,12 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {power-on reset gating en, leakage only once released} -300 -200 0 0 0.3 0.3 {}
-C {iopin.sym} -300 0 0 0 {name=p1 lab=dvdd}
-C {iopin.sym} -300 30 0 0 {name=p2 lab=vss}
-C {ipin.sym} -300 60 0 0 {name=p3 lab=en}
-C {opin.sym} -300 90 0 0 {name=p4 lab=en_q}
-T {threshold detector} -60 -120 0 0 0.3 0.3 {}
+T {power-on reset gating en on both supplies, tens of nA once released} -300 -200 0 0 0.3 0.3 {}
+C {iopin.sym} -300 0 0 0 {name=p1 lab=avdd}
+C {iopin.sym} -300 30 0 0 {name=p2 lab=dvdd}
+C {iopin.sym} -300 60 0 0 {name=p3 lab=vss}
+C {ipin.sym} -300 90 0 0 {name=p4 lab=en}
+C {opin.sym} -300 120 0 0 {name=p5 lab=en_q}
+T {DVDD detector} -60 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MDN l=1u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=n1}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=vss}
@@ -28,6 +29,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l10 lab=dvdd}
 C {lab_pin.sym} 780 0 0 0 {name=l11 lab=n1}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=dvdd}
 T {first inverter threshold is part of the trip point} 740 70 0 0 0.2 0.2 {}
+T {with MI6P and MI6N a NAND: both supplies valid} 1540 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MI1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=ok}
 C {lab_pin.sym} 1220 30 0 0 {name=l14 lab=vss}
@@ -40,7 +42,7 @@ C {lab_pin.sym} 1580 0 0 0 {name=l19 lab=ok}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=dvdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MI2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l21 lab=okb}
-C {lab_pin.sym} 2020 30 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} 2020 30 0 0 {name=l22 lab=nx}
 C {lab_pin.sym} 1980 0 0 0 {name=l23 lab=ok}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=vss}
 T {delay} -60 200 0 0 0.3 0.3 {}
@@ -91,7 +93,7 @@ C {lab_pin.sym} 820 670 0 0 {name=l56 lab=vss}
 C {lab_pin.sym} 780 640 0 0 {name=l57 lab=g}
 C {lab_pin.sym} 820 640 0 0 {name=l58 lab=vss}
 T {forces done low where the DVDD logic is too weak to} 740 710 0 0 0.2 0.2 {}
-T {dip detector} 1140 520 0 0 0.3 0.3 {}
+T {DVDD dip detector} 1140 520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 640 0 0 {name=MPK l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 670 0 0 {name=l59 lab=k}
 C {lab_pin.sym} 1220 610 0 0 {name=l60 lab=dvdd}
@@ -152,3 +154,87 @@ C {lab_pin.sym} 420 1310 0 0 {name=l98 lab=vss}
 C {lab_pin.sym} 380 1280 0 0 {name=l99 lab=g}
 C {lab_pin.sym} 420 1280 0 0 {name=l100 lab=vss}
 T {holds en_q low through a dip} 340 1350 0 0 0.2 0.2 {}
+T {AVDD detector} -60 1480 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=MPA l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1630 0 0 {name=l101 lab=a1}
+C {lab_pin.sym} 20 1570 0 0 {name=l102 lab=avdd}
+C {lab_pin.sym} -20 1600 0 0 {name=l103 lab=a1}
+C {lab_pin.sym} 20 1600 0 0 {name=l104 lab=avdd}
+T {narrow, near its zero-tempco current} -60 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1600 0 0 {name=MNA l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1570 0 0 {name=l105 lab=a1}
+C {lab_pin.sym} 420 1630 0 0 {name=l106 lab=as}
+C {lab_pin.sym} 380 1600 0 0 {name=l107 lab=a1}
+C {lab_pin.sym} 420 1600 0 0 {name=l108 lab=vss}
+T {wide, armed trip 2.6 to 2.85 V} 340 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1600 0 0 {name=MNL l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1570 0 0 {name=l109 lab=as}
+C {lab_pin.sym} 820 1630 0 0 {name=l110 lab=vss}
+C {lab_pin.sym} 780 1600 0 0 {name=l111 lab=s1}
+C {lab_pin.sym} 820 1600 0 0 {name=l112 lab=vss}
+T {armed load, about 1 uA until done} 740 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1600 0 0 {name=MNW l=200u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1570 0 0 {name=l113 lab=as}
+C {lab_pin.sym} 1220 1630 0 0 {name=l114 lab=vss}
+C {lab_pin.sym} 1180 1600 0 0 {name=l115 lab=dvdd}
+C {lab_pin.sym} 1220 1600 0 0 {name=l116 lab=vss}
+T {load at rest, 8 to 38 nA} 1140 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1600 0 0 {name=CCA model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1570 0 0 {name=l117 lab=avdd}
+C {lab_pin.sym} 1600 1630 0 0 {name=l118 lab=as}
+T {150 fF drags as down on a fast AVDD drop} 1540 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1600 0 0 {name=MSA l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1570 0 0 {name=l119 lab=n2}
+C {lab_pin.sym} 2020 1630 0 0 {name=l120 lab=vss}
+C {lab_pin.sym} 1980 1600 0 0 {name=l121 lab=as}
+C {lab_pin.sym} 2020 1600 0 0 {name=l122 lab=vss}
+T {armed sense, wide against MDQ} 1940 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MDQ l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1950 0 0 {name=l123 lab=n2}
+C {lab_pin.sym} 20 1890 0 0 {name=l124 lab=dvdd}
+C {lab_pin.sym} -20 1920 0 0 {name=l125 lab=done}
+C {lab_pin.sym} 20 1920 0 0 {name=l126 lab=dvdd}
+T {armed pull-up as MDP, off once done} -60 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1920 0 0 {name=MSB l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1890 0 0 {name=l127 lab=n3}
+C {lab_pin.sym} 420 1950 0 0 {name=l128 lab=vss}
+C {lab_pin.sym} 380 1920 0 0 {name=l129 lab=as}
+C {lab_pin.sym} 420 1920 0 0 {name=l130 lab=vss}
+T {rest sense, weak: trips at 1.3 to 2.2 V} 340 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1920 0 0 {name=MWQ l=200u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1950 0 0 {name=l131 lab=n3}
+C {lab_pin.sym} 820 1890 0 0 {name=l132 lab=dvdd}
+C {lab_pin.sym} 780 1920 0 0 {name=l133 lab=vss}
+C {lab_pin.sym} 820 1920 0 0 {name=l134 lab=dvdd}
+T {pull-up at rest, about 20 nA} 740 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1920 0 0 {name=MI5P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1950 0 0 {name=l135 lab=nn}
+C {lab_pin.sym} 1220 1890 0 0 {name=l136 lab=dvdd}
+C {lab_pin.sym} 1180 1920 0 0 {name=l137 lab=n2}
+C {lab_pin.sym} 1220 1920 0 0 {name=l138 lab=dvdd}
+T {NOR: aok falls when either sense sees AVDD low} 1140 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1920 0 0 {name=MI7P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1950 0 0 {name=l139 lab=aok}
+C {lab_pin.sym} 1620 1890 0 0 {name=l140 lab=nn}
+C {lab_pin.sym} 1580 1920 0 0 {name=l141 lab=n3}
+C {lab_pin.sym} 1620 1920 0 0 {name=l142 lab=dvdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1920 0 0 {name=MI5N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1890 0 0 {name=l143 lab=aok}
+C {lab_pin.sym} 2020 1950 0 0 {name=l144 lab=vss}
+C {lab_pin.sym} 1980 1920 0 0 {name=l145 lab=n2}
+C {lab_pin.sym} 2020 1920 0 0 {name=l146 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2240 0 0 {name=MI7N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2210 0 0 {name=l147 lab=aok}
+C {lab_pin.sym} 20 2270 0 0 {name=l148 lab=vss}
+C {lab_pin.sym} -20 2240 0 0 {name=l149 lab=n3}
+C {lab_pin.sym} 20 2240 0 0 {name=l150 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2240 0 0 {name=MI6P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2270 0 0 {name=l151 lab=okb}
+C {lab_pin.sym} 420 2210 0 0 {name=l152 lab=dvdd}
+C {lab_pin.sym} 380 2240 0 0 {name=l153 lab=aok}
+C {lab_pin.sym} 420 2240 0 0 {name=l154 lab=dvdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2240 0 0 {name=MI6N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2210 0 0 {name=l155 lab=nx}
+C {lab_pin.sym} 820 2270 0 0 {name=l156 lab=vss}
+C {lab_pin.sym} 780 2240 0 0 {name=l157 lab=aok}
+C {lab_pin.sym} 820 2240 0 0 {name=l158 lab=vss}
