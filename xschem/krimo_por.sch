@@ -238,3 +238,33 @@ C {lab_pin.sym} 820 2210 0 0 {name=l155 lab=nx}
 C {lab_pin.sym} 820 2270 0 0 {name=l156 lab=vss}
 C {lab_pin.sym} 780 2240 0 0 {name=l157 lab=aok}
 C {lab_pin.sym} 820 2240 0 0 {name=l158 lab=vss}
+T {DVDD-low detector on AVDD} 1140 2120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2240 0 0 {name=MPZ l=8u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2270 0 0 {name=l159 lab=x}
+C {lab_pin.sym} 1220 2210 0 0 {name=l160 lab=avdd}
+C {lab_pin.sym} 1180 2240 0 0 {name=l161 lab=a1}
+C {lab_pin.sym} 1220 2240 0 0 {name=l162 lab=avdd}
+T {a quarter of MPA: 2 to 10 nA at rest} 1140 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2240 0 0 {name=MNZ l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2210 0 0 {name=l163 lab=x}
+C {lab_pin.sym} 1620 2270 0 0 {name=l164 lab=vss}
+C {lab_pin.sym} 1580 2240 0 0 {name=l165 lab=dvdd}
+C {lab_pin.sym} 1620 2240 0 0 {name=l166 lab=vss}
+T {loses below about 0.6 V of DVDD at slow_cold} 1540 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2240 0 0 {name=MNDZ l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2210 0 0 {name=l167 lab=c}
+C {lab_pin.sym} 2020 2270 0 0 {name=l168 lab=vss}
+C {lab_pin.sym} 1980 2240 0 0 {name=l169 lab=x}
+C {lab_pin.sym} 2020 2240 0 0 {name=l170 lab=vss}
+T {dumps CC} 1940 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2560 0 0 {name=MNXZ l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2530 0 0 {name=l171 lab=done}
+C {lab_pin.sym} 20 2590 0 0 {name=l172 lab=vss}
+C {lab_pin.sym} -20 2560 0 0 {name=l173 lab=x}
+C {lab_pin.sym} 20 2560 0 0 {name=l174 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2560 0 0 {name=MNYZ l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2530 0 0 {name=l175 lab=en_q}
+C {lab_pin.sym} 420 2590 0 0 {name=l176 lab=vss}
+C {lab_pin.sym} 380 2560 0 0 {name=l177 lab=x}
+C {lab_pin.sym} 420 2560 0 0 {name=l178 lab=vss}
+T {thick oxide, x swings to AVDD; done and en_q low where the DVDD logic is too weak} -60 2630 0 0 0.2 0.2 {}
