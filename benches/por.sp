@@ -17,7 +17,8 @@ vavdd_up avdd_up 0 {vdd}
 * f: AVDD ramps in 1 us from 5 us; g: in 100 us from 2 us
 * h: AVDD up in 1 us from 1 us, then at 1.0 V from 10.1 us to 12.1 us
 * i: as h, with 10 us edges, at 1.0 V from 30 us to 32 us
-vsupply_fgh dvdd_fgh 0 pwl(0 0 1u 0 2u {dvdd})
+vsupply_fhi dvdd_fhi 0 pwl(0 0 1u 0 2u {dvdd})
+vsupply_g dvdd_g 0 pwl(0 0 1u 0 2u {dvdd})
 vavdd_f avdd_f 0 pwl(0 0 5u 0 6u {vdd})
 vavdd_g avdd_g 0 pwl(0 0 2u 0 102u {vdd})
 vavdd_h avdd_h 0 pwl(0 0 1u 0 2u {vdd} 10u {vdd} 10.1u 1.0 12.1u 1.0 12.2u {vdd})
@@ -31,7 +32,8 @@ ren_b dvdd_b en_b 100
 ren_c dvdd_c en_c 100
 ren_d dvdd_d en_d 100
 ren_e dvdd_e en_e 100
-ren_fgh dvdd_fgh en_fgh 100
+ren_fhi dvdd_fhi en_fhi 100
+ren_g dvdd_g en_g 100
 
 * one POR per case, each loaded by the logic input
 xpor_a avdd_a dvdd_a 0 en_a en_q_a krimo_por
@@ -39,10 +41,10 @@ xpor_b avdd_up dvdd_b 0 en_b en_q_b krimo_por
 xpor_c avdd_up dvdd_c 0 en_c en_q_c krimo_por
 xpor_d avdd_up dvdd_d 0 en_d en_q_d krimo_por
 xpor_e avdd_up dvdd_e 0 en_e en_q_e krimo_por
-xpor_f avdd_f dvdd_fgh 0 en_fgh en_q_f krimo_por
-xpor_g avdd_g dvdd_fgh 0 en_fgh en_q_g krimo_por
-xpor_h avdd_h dvdd_fgh 0 en_fgh en_q_h krimo_por
-xpor_i avdd_i dvdd_fgh 0 en_fgh en_q_i krimo_por
+xpor_f avdd_f dvdd_fhi 0 en_fhi en_q_f krimo_por
+xpor_g avdd_g dvdd_g 0 en_g en_q_g krimo_por
+xpor_h avdd_h dvdd_fhi 0 en_fhi en_q_h krimo_por
+xpor_i avdd_i dvdd_fhi 0 en_fhi en_q_i krimo_por
 cload_a en_q_a 0 5f
 cload_b en_q_b 0 5f
 cload_c en_q_c 0 5f
@@ -57,7 +59,7 @@ cload_i en_q_i 0 5f
 save v(dvdd_a) v(dvdd_b) v(dvdd_c) v(dvdd_d) v(dvdd_e) v(en_a)
 + v(avdd_f) v(avdd_g) v(avdd_h) v(avdd_i)
 + v(en_q_a) v(en_q_b) v(en_q_c) v(en_q_d) v(en_q_e) v(en_q_f) v(en_q_g) v(en_q_h) v(en_q_i)
-+ i(vsupply_a) i(vavdd_a)
++ i(vsupply_a) i(vavdd_a) i(vsupply_g)
 tran 5n 104u
 
 meas tran full find v(dvdd_a) at=5u
@@ -137,6 +139,11 @@ let i_avdd_high_na = 1e9*abs(avdd_high)
 let i_avdd_low_na = 1e9*abs(avdd_low)
 let i_avdd_na = max(i_avdd_high_na, i_avdd_low_na)
 print i_static_ua i_static_high_ua i_static_low_ua i_avdd_na i_avdd_high_na i_avdd_low_na
+
+* DVDD current while AVDD is still low, which holds the DVDD detector armed
+meas tran waiting avg i(vsupply_g) from=20u to=40u
+let i_dvdd_armed_ua = 1e6*abs(waiting)
+print i_dvdd_armed_ua
 
 * re-arm after the DVDD dips: en_q must be low when DVDD is back at 0.8 V, and
 * 150 ns later, and must rise again
