@@ -166,7 +166,7 @@ C {lab_pin.sym} 420 1570 0 0 {name=l105 lab=a1}
 C {lab_pin.sym} 420 1630 0 0 {name=l106 lab=as}
 C {lab_pin.sym} 380 1600 0 0 {name=l107 lab=a1}
 C {lab_pin.sym} 420 1600 0 0 {name=l108 lab=vss}
-T {wide, armed trip 2.6 to 2.85 V} 340 1670 0 0 0.2 0.2 {}
+T {wide, armed trip 2.65 to 2.85 V} 340 1670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 1600 0 0 {name=MNL l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1570 0 0 {name=l109 lab=as}
 C {lab_pin.sym} 820 1630 0 0 {name=l110 lab=vss}
@@ -206,7 +206,7 @@ C {lab_pin.sym} 820 1950 0 0 {name=l131 lab=n3}
 C {lab_pin.sym} 820 1890 0 0 {name=l132 lab=dvdd}
 C {lab_pin.sym} 780 1920 0 0 {name=l133 lab=vss}
 C {lab_pin.sym} 820 1920 0 0 {name=l134 lab=dvdd}
-T {pull-up at rest, about 20 nA} 740 1990 0 0 0.2 0.2 {}
+T {pull-up at rest, 20 to 35 nA} 740 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1920 0 0 {name=MI5P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1950 0 0 {name=l135 lab=nn}
 C {lab_pin.sym} 1220 1890 0 0 {name=l136 lab=dvdd}
@@ -238,7 +238,7 @@ C {lab_pin.sym} 820 2210 0 0 {name=l155 lab=nx}
 C {lab_pin.sym} 820 2270 0 0 {name=l156 lab=vss}
 C {lab_pin.sym} 780 2240 0 0 {name=l157 lab=aok}
 C {lab_pin.sym} 820 2240 0 0 {name=l158 lab=vss}
-T {DVDD-low detector on AVDD} 1140 2120 0 0 0.3 0.3 {}
+T {DVDD dip detector on AVDD} 1140 2120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2240 0 0 {name=MPZ l=8u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2270 0 0 {name=l159 lab=x}
 C {lab_pin.sym} 1220 2210 0 0 {name=l160 lab=avdd}
@@ -250,7 +250,7 @@ C {lab_pin.sym} 1620 2210 0 0 {name=l163 lab=x}
 C {lab_pin.sym} 1620 2270 0 0 {name=l164 lab=vss}
 C {lab_pin.sym} 1580 2240 0 0 {name=l165 lab=dvdd}
 C {lab_pin.sym} 1620 2240 0 0 {name=l166 lab=vss}
-T {loses below about 0.6 V of DVDD at slow_cold} 1540 2310 0 0 0.2 0.2 {}
+T {gate on DVDD, loses to MPZ while the stack recharges as after a fast DVDD drop} 1540 2310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2240 0 0 {name=MNDZ l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 2210 0 0 {name=l167 lab=c}
 C {lab_pin.sym} 2020 2270 0 0 {name=l168 lab=vss}

@@ -195,3 +195,148 @@ chopped ota1 is the planned cure.
 at vin = 0, seeds 3 and 5 stop at 10.2 and 13.3 µs with no recorded cause. The
 other ten give -1.14 to 1.25 mV of input offset. The stretch row is therefore
 not measured, and the case is open in the pending list.
+
+## Start-up and power-on reset
+
+The bias starts from a static start-up. While en33 is high, a long, weak PMOS (MP5,
+about 1 µA) pulls node st up, and MN10 joins pb to nb, so current flows through MP2
+and MN1 until the core runs. MN9, twice MN1, then pulls st to ground, and MN10 sits
+with a negative gate-source voltage. With en33 low, MN11 holds st low and MP5 is
+off, so the disabled cell draws only leakage. Nothing depends on an edge, so a slow
+AVDD ramp or a dip with en high starts the core as well as an enable does.
+
+krimo_por holds en_q low until both supplies are valid. The AVDD detector is a
+narrow PMOS diode (MPA) and a wide NMOS diode (MNA) in series from AVDD into node
+as. While the reset is armed (done low) MNL loads as with about 1 µA, and as rises
+once AVDD passes 2.66 to 2.85 V, where MSA pulls n2 down against MDQ. That current
+is close to the narrow PMOS's zero-temperature-coefficient point, which keeps the
+trip steady over temperature. Once done, MNL and MDQ are off, and only a 8 to 38 nA
+load (MNW) and a weak sense (MSB against MWQ on n3) stay on. They trip when AVDD
+falls below 1.3 to 2.2 V, so the two trips give the detector a wide hysteresis.
+Either sense pulls aok low, the NAND with the DVDD detector's ok dumps the delay
+capacitor, and the armed detector then holds en_q low until AVDD is back above its
+upper trip, followed by the usual delay of at least 330 ns. CCA (150 fF from AVDD to
+as) drags as down on a fast drop, so a short dip is seen within a few hundred
+nanoseconds. A quarter copy of MPA (MPZ) against MNZ, whose gate is DVDD, is a
+second DVDD dip detector powered from AVDD. When DVDD drops fast, MNW lets go of as,
+and while the stack recharges as the copy lifts node x, which pulls c, done and en_q
+low through thick-oxide NMOS.
+
+The bias bench has four cases: an enable step, AVDD and VREF ramping together in 1
+µs and in 100 µs, and a 2 µs AVDD dip to 1.0 V with VREF staying at 2.5 V. The slow
+ramp is timed from its end and the dip from AVDD being back, and a case that is
+inside its bands by then reads 0. The por bench adds AVDD ramps of 1 µs and 100 µs
+with DVDD up and en high, a 2 µs AVDD dip to 1.0 V with 100 ns edges and the same
+dip with 10 µs edges.
+
+| bias bench | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| start_step_us | 0.742 | 0.868 | 0.895 | 0.632 |
+| start_ramp_us (1 µs ramp) | 1.450 | 1.557 | 1.577 | 1.360 |
+| start_slow_us (100 µs ramp) | 0 | 0 | 0 | 0 |
+| start_dip_us | 0.016 | 0.020 | 0.014 | 0.011 |
+| start_us | 1.450 | 1.557 | 1.577 | 1.360 |
+| ib1_ua | 10.19 | 7.27 | 11.55 | 15.88 |
+| i_on_ua (bias, loads and VCM divider) | 33.71 | 24.91 | 37.08 | 50.59 |
+| i_off_ua | 0.0003 | 0.0003 | 0.0006 | 0.0011 |
+
+On the 100 µs ramp the reference current is inside its 5 % band once AVDD reaches
+2.53 V at tt, and vcm follows VREF to its end.
+
+| por bench | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| release_avdd_100us_v, AVDD at release | 2.838 | 2.845 | 2.659 | 2.771 |
+| release_delay_avdd_1us_ns, from AVDD at 2.5 V | 521 | 627 | 810 | 449 |
+| early_avdd_max_v, en_q below 2.5 V of AVDD | 0.087 | 0.081 | 0.195 | 0.054 |
+| refire_avdd (2 µs dip to 1.0 V) | 1 | 1 | 1 | 1 |
+| refire_avdd_fall_ns, from AVDD at 2.5 V | 182 | 107 | 267 | 342 |
+| refire_avdd_delay_ns, from AVDD back at 2.5 V | 378 | 475 | 742 | 339 |
+| refire_avdd_slow (same dip, 10 µs edges) | 1 | 1 | 1 | 1 |
+| refire_avdd_slow_v, AVDD when en_q falls | 1.853 | 2.182 | 1.514 | 1.288 |
+| refire_055 (DVDD dip to 0.55 V) | 1 | 1 | 1 | 1 |
+| i_avdd_na, released | 25.9 | 10.6 | 17.8 | 45.7 |
+| i_static_ua, DVDD, released | 0.029 | 0.023 | 0.023 | 0.102 |
+| i_dvdd_armed_ua, DVDD up and AVDD low | 16.1 | 12.4 | 9.1 | 19.4 |
+
+The DVDD figures of the older cases (release levels, delays, follow time) are as
+before. With the new cells the pd bench at fast_hot reads i_ua = 0.584 µA (AVDD
+0.106 µA, DVDD 0.478 µA) against 0.49 µA before, and the dc bench at tt with vin = 1
+V reads err_pct 0.915 %, transfer_pct 0.081 % and 4.57 mW, as in the last signoff
+run. The dc and wake benches were not run at the other corners.
+
+**The enable kick did not fail in simulation.** On the new bias cases the old kick
+(XC1 with MN6 to MN8) also started on the 100 µs ramp and after the dip, with
+start_us 1.45 µs at tt and 1.56 µs at slow_cold. The likely reason is that with en33
+tied to AVDD the ramp and the dip's rising edge still kick, and the core's loop gain
+of four in weak inversion (MN2 is four times MN1) grows a few nanoamperes into a
+full start. With the injector MN10 removed, so that no start-up is left, the bench
+reads 1000 at slow_cold in all four cases, and at tt in the enable case, so it does
+see a missing start-up. We replaced the kick anyway, because it relies on an edge
+and on the models' leakage.
+
+**The start-up pull-up drew 2.3 µA.** MP5 at 0.5u/20u raised i_on_ua from 32.79 to
+35.09 µA at tt. At 0.5u/50u it adds 0.9 µA (33.71 µA) with no change in start time
+(bias bench, tt and fast_hot).
+
+**The AVDD trip moved by 0.38 V with a weak load.** A load of 90 to 390 nA keeps
+both diodes in weak inversion, and the trip went from 2.25 V at fast_hot to 2.63 V
+at slow_cold. A grid of diode and load sizes at about 1 µA gave no spread below 0.19
+V, always with slow_hot lowest, and the chosen sizes release at 2.66 to 2.85 V on
+the 100 µs ramp. These were DC sweeps of the detector alone in scratch decks at the
+four corners. The release at 2.85 V leaves 0.15 V to the 3.0 V supply at slow_cold,
+and neither trip has been run with mismatch.
+
+**A capacitor memory for AVDD dips, like the DVDD one, did not work.** We first
+copied the DVDD dip detector: a diode-charged node ka and a PMOS that fires when
+AVDD falls a threshold below it. Each pull-down for its output failed somewhere. One
+gated by DVDD drained ka faster than AVDD fell, so the output reached only 0.36 V at
+fast_hot. One switched by s1 ended the pulse as soon as c crossed the inverter
+threshold, c recharged from 0.58 V before the detector was armed, and en_q came back
+during the dip at fast_hot. One gated by as drained ka on a dip with 10 µs edges,
+which was missed at all four corners (por bench, refire_avdd_slow = 0). Leakage
+alone left the output floating at 0.2 to 0.6 V. Keeping the level detector on at
+rest with a weak load fixed all of these, since it sees the level of AVDD whatever
+its slope.
+
+**The trip at rest was 1.0 V at fast_hot.** With only the wide armed sense MSA on
+n2, the detector at rest tripped only when AVDD fell to 1.0 V at fast_hot, so the
+1.0 V dip was just seen. A separate weak sense (MSB, 0.3u/2u) against a pull-up of
+20 to 35 nA on n3 raised it to 1.29 V at fast_hot, and 2.18 V at slow_cold
+(refire_avdd_slow_v).
+
+**A fast dip took 1.5 µs to be seen at fast_hot.** The 38 nA load discharges as
+slowly. CCA couples the drop into as, and en_q now falls 107 to 342 ns after AVDD
+passes 2.5 V (por bench, refire_avdd_fall_ns).
+
+**The por bench gave no figures at slow_cold.** signoff voids a run in which a
+measure finds nothing and other figures use it, and the DVDD dip to 0.55 V at
+slow_cold never re-released, so the measure again_d found nothing (por bench as it
+stood, slow_cold). Every crossing of en_q is now the first sample past the level,
+found with vecmin over the time vector, and reads 1 s when there is none, so all
+corners report.
+
+**The por bench's DVDD dip to 0.55 V now re-arms at slow_cold.** This is the third
+recorded attempt at por_dip_slow_cold, after the wider pull-up and the weaker
+pull-down above. MPZ, a quarter of MPA, carries 2 to 10 nA at rest into node x
+against MNZ, whose gate is DVDD. When DVDD drops, MNW lets go of as, and while the
+stack recharges as (and CCA) MPA and its copy conduct, x rises toward AVDD, and
+three thick-oxide NMOS pull c, done and en_q low. refire_055 (100 ns edges) is now 1
+at all four corners, and at slow_cold en_q falls 488 ns after the dip begins (a copy
+of the por bench with one more print). It adds 2 to 8 nA to the AVDD current, and it
+holds en_q within 2 mV of ground during the DVDD ramps at tt and the slow corners
+(early_max_v, 0.08 to 0.23 V before).
+
+This is a dynamic detector, not a level detector, because its current copies MNW,
+whose gate is DVDD. A scratch deck with slower 0.55 V dips shows its reach. With 1
+µs edges the dip re-arms at slow_cold (x reaches 0.82 V) but not at tt, where
+neither detector fires and en_q only follows DVDD down to 0.55 V. With 10 µs edges
+it re-arms at neither corner. A true DVDD level detector needs a current from AVDD
+that does not come from DVDD. By our estimates the cheap ones (long devices, diode
+chains) either draw too much at fast_hot or vary by orders of magnitude over the
+corners. The slow 0.55 V dip stays open in the pending list.
+
+**DVDD current while AVDD is low.** While done is low, MDP and MDN fight in the DVDD
+detector, as they always did for the 330 ns of the delay. With DVDD up and AVDD
+still low this now lasts until AVDD comes, and the reset draws 9 to 19 µA from DVDD
+(i_dvdd_armed_ua). The power-down row is measured with both supplies up, where it
+draws 0.02 to 0.10 µA from DVDD.
