@@ -67,7 +67,7 @@ let half = full/2
 let low = 0.2
 
 * Crossings of en_q are taken from the samples, because a measure that finds nothing
-* voids the run: each is the first sample past the level after a given time, or 1 s
+* voids the run. Each is the first sample past the level after a given time, or 1 s
 * when there is none.
 let never = 1
 
