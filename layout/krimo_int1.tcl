@@ -41,6 +41,10 @@ proc stack {from to x y} {
     for {set level $from} {$level < $to} {incr level} {
         via $level $x $y
     }
+    # pads of the metals in between meet the minimum area
+    for {set level [expr {$from + 1}]} {$level < $to} {incr level} {
+        rect m$level [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
 }
 
 # instances: the child's origin goes to (x, y), unrotated
@@ -57,11 +61,21 @@ proc place {name cell x y} {
 
 # a label of the instance's cell, in the top cell's coordinates
 proc pin {name label} {
-    global origin master top
-    load $master($name)
-    findlabel $label
-    lassign [box values] x y
-    load $top
+    global origin master top labelat
+    set cell $master($name)
+    if {![info exists labelat($cell,$label)]} {
+        load $cell
+        # the box must belong to this cell before findlabel can move it
+        box values -999um -999um -999um -999um
+        findlabel $label
+        if {[lindex [box values] 0] == -999} {
+            error "no label $label in $cell"
+        }
+        set labelat($cell,$label) [lrange [box values] 0 1]
+        load $top
+        box values 0 0 0 0
+    }
+    lassign $labelat($cell,$label) x y
     lassign $origin($name) ox oy
     return [list [expr {$x + $ox}] [expr {$y + $oy}]]
 }
@@ -80,6 +94,11 @@ proc ring {kind x y w h} {
         dict set rules guard_sub_type nwell
         dict set rules sub_surround 0.62
         dict set rules guard_sub_surround 0.62
+    } elseif {$kind eq "ptap"} {
+        dict set rules plus_diff_type psd
+        dict set rules plus_contact_type psc
+        dict set rules sub_type psub
+        dict set rules guard_sub_type psub
     } else {
         dict set rules plus_diff_type hvpsd
         dict set rules plus_contact_type hvpsc
@@ -110,7 +129,7 @@ set paircell [makecell sg13_hv_pmos w 25 l 1.2 nf 4 guard 0 conn_gates 1 viagate
 set pairdummy [makecell sg13_hv_pmos w 25 l 1.2 nf 2 guard 0 conn_gates 1 viagate 0]
 
 set qx 114.0
-set qy 100.0
+set qy 130.0
 set rowy [list [expr {$qy + 15.5}] [expr {$qy - 15.5}]]
 set segx {-11.1 -3.7 3.7 11.1}
 set order {{A B B A} {B A A B}}
@@ -193,6 +212,16 @@ set lines(2) {vss -6 cb0n -2 cb2n 2 vgn 6}
 set lines(3) {cb1n -4 cb2n 0 vgn 4}
 set lines(4) {vgp -6 cb2p -2 cb0p 2 vss 6}
 
+# fan-in below the banks: a TopMetal1 bus for each top plate net
+set busy(vgp) 282.0
+set busy(cb2p) 278.4
+set busy(cb1p) 274.8
+set busy(cb0p) 271.2
+set busy(vgn) 267.6
+set busy(cb2n) 264.0
+set busy(cb1n) 260.4
+set busy(cb0n) 256.8
+
 for {set column 0} {$column < 6} {incr column} {
     for {set row 0} {$row < 11} {incr row} {
         place c${column}_$row $capcell [unitx $column] [unity $row]
@@ -238,7 +267,11 @@ foreach column {1 2 3 4} {
     # lines run from the top bank unit down past the bottom dummy
     foreach {key dx} $lines($column) {
         set line($column,$key) [expr {$x + $dx}]
-        vbar m7 [expr {$x + $dx}] [expr {$cy0 - 6}] [unity 9] 2.0
+        if {$key eq "vss"} {
+            vbar m7 [expr {$x + $dx}] [expr {[unity 0] - 1}] [unity 9] 2.0
+        } else {
+            vbar m7 [expr {$x + $dx}] [expr {$busy($key) - 1}] [unity 9] 2.0
+        }
     }
     foreach key $bank($column) row {1 2 3 4 5 6 7 8 9} {
         set y [unity $row]
@@ -283,6 +316,522 @@ foreach column {1 2 3 4} {
         }
     }
 }
+
+# Rin and feedback legs: one row of rppd units, interleaved and mirrored about
+# the middle, two dummies at each end, channel tracks above and below
+
+set units 100
+set rescell [makecell rppd w 1 l 9.373 nx $units bar 0 guard 0 vias 0]
+set rx 114.0
+set ry 190.0
+place res $rescell $rx $ry
+for {set k 0} {$k < $units} {incr k} {
+    set unitx($k) [lindex [pin res R1_$k] 0]
+}
+set headtop [lindex [pin res R1_0] 1]
+set headbot [lindex [pin res R2_0] 1]
+
+# groups: chain name, side (p runs right to left), series units, parallel units
+set groups {rinp p 8 0 rinn n 8 0 lfbn p 16 4 lfbp n 16 4 lfbpb p 16 4 lfbnb n 16 4}
+set half [expr {($units - 4) / 2}]
+foreach {name side series parallel} $groups {
+    set share($name) [expr {($series + $parallel) / 2.0 / $half}]
+    set count($name) 0
+}
+for {set i 0} {$i < $half} {incr i} {
+    set best ""
+    foreach {name side series parallel} $groups {
+        set lag [expr {$share($name) * ($i + 1) - $count($name)}]
+        if {$best eq "" || $lag > $bestlag + 1e-9} {
+            set best $name
+            set bestlag $lag
+        }
+    }
+    incr count($best)
+    set owner([expr {2 + $i}]) $best
+    set owner([expr {$units - 3 - $i}]) $best
+}
+
+# channel tracks on Metal2, one per group on each side of the row
+set track 0
+foreach {name side series parallel} $groups {
+    set topy($name) [expr {$ry + 6.2 + 0.6 * $track}]
+    set boty($name) [expr {$ry - 6.2 - 0.6 * $track}]
+    incr track
+}
+set leftend [expr {$unitx(0) - 4.0}]
+set blockright 228.0
+array set exitx {lfbpb 26 lfbn 32 rinp 38 lfbnb 202 lfbp 196 rinn 190}
+set rightend [expr {$unitx([expr {$units - 1}]) + 4.0}]
+
+# a chain node: unit heads on one side joined by its track, stretched to x1 and x2
+proc node {group side heads {x1 ""} {x2 ""}} {
+    global unitx topy boty ry headtop headbot
+    if {$side eq "top"} {
+        set ty $topy($group)
+        set hy $headtop
+    } else {
+        set ty $boty($group)
+        set hy $headbot
+    }
+    set xs {}
+    foreach k $heads {
+        vbar m1 $unitx($k) $hy $ty 0.3
+        via 1 $unitx($k) $ty
+        lappend xs $unitx($k)
+    }
+    if {$x1 ne ""} {lappend xs $x1}
+    if {$x2 ne ""} {lappend xs $x2}
+    set xs [lsort -real $xs]
+    hbar m2 $ty [expr {[lindex $xs 0] - 0.15}] [expr {[lindex $xs end] + 0.15}] 0.3
+    return $ty
+}
+
+foreach {name side series parallel} $groups {
+    set members {}
+    for {set k 0} {$k < $units} {incr k} {
+        if {[info exists owner($k)] && $owner($k) eq $name} {lappend members $k}
+    }
+    if {$side eq "p"} {
+        set members [lreverse $members]
+        set portx $blockright
+    } else {
+        set portx 0.0
+    }
+    set endx $exitx($name)
+    set chain [lrange $members 0 [expr {$series - 1}]]
+    set quad [lrange $members $series end]
+    set portend($name) [node $name top [lindex $chain 0] $portx]
+    for {set i 1} {$i < $series} {incr i} {
+        set sideof [expr {$i % 2 ? "bottom" : "top"}]
+        node $name $sideof [lrange $chain [expr {$i - 1}] $i]
+    }
+    if {$parallel} {
+        node $name top [concat [lindex $chain end] $quad]
+        set switchend($name) [node $name bottom $quad $endx]
+    } else {
+        set switchend($name) [node $name top [lindex $chain end] $endx]
+    }
+}
+
+# dummies: both heads to the guard ring
+foreach k [list 0 1 [expr {$units - 2}] [expr {$units - 1}]] {
+    vbar m1 $unitx($k) $headtop [expr {$ry + 11}] 0.3
+    vbar m1 $unitx($k) $headbot [expr {$ry - 11}] 0.3
+}
+ring ptap $rx $ry [expr {$rightend - $leftend + 2}] 22
+
+# fan-in: buses, then a stack down to Metal4 over each switch
+
+proc via5 {x y} {
+    rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+    rect m5 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+}
+
+# switch columns: P side from the left, N side mirrored
+array set switchx {mdfbpb 26 mdfbn 32 menp 38 mrdp 44 mrp 50 mt0p 56 mt1p 65 mt2p 72}
+foreach key [array names switchx] {
+    set mirror [string map {mdfbpb mdfbnb mdfbn mdfbp menp menn mrdp mrdn mrp mrn mt0p mt0n mt1p mt1n mt2p mt2n} $key]
+    set switchx($mirror) [expr {$blockright - $switchx($key)}]
+}
+array set dropx [list vgp $switchx(mrdp) cb0p $switchx(mt0p) cb1p $switchx(mt1p) cb2p $switchx(mt2p) \
+    vgn $switchx(mrdn) cb0n $switchx(mt0n) cb1n $switchx(mt1n) cb2n $switchx(mt2n)]
+
+foreach key [array names busy] {
+    set xs [list $dropx($key)]
+    foreach column {1 2 3 4} {
+        if {[info exists line($column,$key)]} {
+            lappend xs $line($column,$key)
+            via6 $line($column,$key) $busy($key)
+        }
+    }
+    set xs [lsort -real $xs]
+    hbar m6 $busy($key) [expr {[lindex $xs 0] - 0.82}] [expr {[lindex $xs end] + 0.82}] 1.64
+    via5 $dropx($key) $busy($key)
+    via 4 $dropx($key) $busy($key)
+}
+
+# bottom plates: cp and cn on Metal3 to the block edges
+set cpy 287.0
+set cny 290.0
+hbar m3 $cpy 0.0 [expr {[unitx 4] + 1}] 1.0
+hbar m3 $cny [expr {[unitx 2] - 1}] $blockright 1.0
+foreach column {1 4} {
+    via 3 [unitx $column] $cpy
+}
+foreach column {2 3} {
+    via 3 [unitx $column] $cny
+}
+via 3 $switchx(mrp) $cpy
+via 3 $switchx(mrn) $cny
+
+# switches: one row of thick-oxide NMOS, sources on the virtual ground bar
+
+set ys 224.0
+set switchdev {
+    mdfbpb 6.4 1 slfbpb avdd    mdfbn 6.4 1 slfbn avdd    menp 6.5 2 sinp en33
+    mrdp 2 1 vgp rst33b         mrp 4 1 cp rst33          mt0p 5 1 cb0p trim0
+    mt1p 5 2 cb1p trim1         mt2p 5 4 cb2p trim2
+    mdfbnb 6.4 1 slfbnb avdd    mdfbp 6.4 1 slfbp avdd    menn 6.5 2 sinn en33
+    mrdn 2 1 vgn rst33b         mrn 4 1 cn rst33          mt0n 5 1 cb0n trim0
+    mt1n 5 2 cb1n trim1         mt2n 5 4 cb2n trim2
+}
+set gatelines {avdd en33 rst33b rst33 trim0 trim1 trim2}
+set k 0
+foreach key $gatelines {
+    set gatey($key) [expr {$ys - 5.5 - 0.6 * $k}]
+    incr k
+}
+set sourcey [expr {$ys + 0.45}]
+set drainy [expr {$ys - 0.45}]
+foreach {key w nf drain gate} $switchdev {
+    set cell [makecell sg13_hv_nmos w $w l 0.45 nf $nf guard 0 conn_gates 1 viagate 0]
+    set x $switchx($key)
+    place $key $cell $x $ys
+    set vg [expr {$x < 114 ? "vgp" : "vgn"}]
+    set x0 [expr {$x - 0.415 * $nf}]
+    set drains {}
+    for {set c 0} {$c <= $nf} {incr c} {
+        set cx [expr {$x0 + 0.83 * $c}]
+        if {$c % 2 == 0 && $drain ne $vg} {
+            via 2 $cx $drainy
+            lappend drains $cx
+        } else {
+            via 2 $cx $sourcey
+        }
+    }
+    if {[llength $drains]} {
+        lappend drains $x
+        set drains [lsort -real $drains]
+        hbar m3 $drainy [expr {[lindex $drains 0] - 0.15}] [expr {[lindex $drains end] + 0.15}] 0.3
+    }
+    # bottom gate contact down to its line
+    set gy [expr {$ys - $w / 2.0 - 0.22}]
+    vbar m1 $x $gy $gatey($gate) 0.2
+    via 1 $x $gatey($gate)
+    switch -glob $drain {
+        cb* - cp - cn {
+            # up to the bank nets
+            if {$drain eq "cp"} {
+                set uy $cpy
+            } elseif {$drain eq "cn"} {
+                set uy $cny
+            } else {
+                set uy $busy($drain)
+            }
+            vbar m4 $x $drainy $uy 0.3
+            via 3 $x $drainy
+        }
+        s* {
+            set switchnode($drain) [list $x $drainy]
+        }
+    }
+}
+foreach {vg left right} [list vgp $switchx(mdfbpb) 90.0 vgn 138.0 $switchx(mdfbnb)] {
+    hbar m3 $sourcey [expr {$left - 1}] [expr {$right + 1}] 0.3
+}
+foreach key {vgp vgn} {
+    vbar m4 $dropx($key) $sourcey $busy($key) 0.3
+    via 3 $dropx($key) $sourcey
+}
+foreach key $gatelines {
+    hbar m2 $gatey($key) 0.0 $blockright 0.3
+}
+ring hvptap 114 [expr {$ys - 1.5}] 188 20
+
+# reset inverter for the dummy reset switches
+set mincell [makecell sg13_hv_nmos w 1 l 0.45 nf 1 guard 0 viagate 0]
+set mipcell [makecell sg13_hv_pmos w 2 l 0.45 nf 1 guard 1 full_metal 0 gbc 0 gtc 1 glc 1 grc 1 viagate 0]
+place min $mincell 108 $ys
+place mip $mipcell 120 $ys
+foreach {key x w} {min 108 1 mip 120 2} {
+    # gate from the bottom contact, drain down on Metal3, source up on Metal2
+    vbar m1 $x [expr {$ys - $w / 2.0 - 0.22}] $gatey(rst33) 0.2
+    via 1 $x $gatey(rst33)
+    via 2 [expr {$x - 0.415}] [expr {$ys - 0.2}]
+    vbar m3 [expr {$x - 0.415}] $gatey(rst33b) [expr {$ys - 0.2}] 0.3
+    via 2 [expr {$x - 0.415}] $gatey(rst33b)
+}
+# the unused top gate contacts meet the Metal1 area
+rect m1 107.85 [expr {$ys + 0.64}] 108.15 [expr {$ys + 0.95}]
+rect m1 119.75 [expr {$ys + 1.14}] 120.25 [expr {$ys + 1.33}]
+# nmos source to the ring above
+vbar m2 108.415 $ys [expr {$ys + 8.5}] 0.2
+via 1 108.415 [expr {$ys + 8.5}]
+# pmos source to its own ring, and the ring to the avdd line
+lassign [pin mip B] bx by
+vbar m2 120.415 $ys [expr {$ys + 2.6}] 0.2
+via 1 120.415 [expr {$ys + 2.6}]
+
+# chain ends up to their switches on Metal3
+foreach name {rinp rinn lfbn lfbp lfbpb lfbnb} {
+    set x $exitx($name)
+    via 2 $x $switchend($name)
+    vbar m3 $x $switchend($name) $drainy 0.3
+}
+
+# ota1: the pair above, then the current sources, loads and second stage, then CMFB
+
+# pair connections out of the quad
+foreach row {1 2} yc $rowy {
+    via 3 88 [expr {$yc - 6}]
+    via 3 140 [expr {$yc + 6}]
+    via 3 114 $yc
+    set side [expr {$row == 1 ? 1 : -1}]
+    via 3 90 [expr {$yc + $side * 14.5}]
+    via 3 138 [expr {$yc + $side * 15.7}]
+}
+vbar m4 90 [expr {$qy - 30}] $sourcey 0.3
+vbar m4 138 [expr {$qy - 31.2}] $sourcey 0.3
+
+# multi-finger device: place, then put each column's cut on its net's bar
+proc columns {x nf l} {
+    set pitch [expr {$l + 0.38}]
+    set x0 [expr {$x - $nf * $pitch / 2.0}]
+    set result {}
+    for {set c 0} {$c <= $nf} {incr c} {
+        lappend result [expr {$x0 + $pitch * $c}]
+    }
+    return $result
+}
+proc strap {x nf l drainy sourcey} {
+    set result {}
+    foreach cx [columns $x $nf $l] c [lsearch -all [columns $x $nf $l] *] {
+        if {$c % 2 == 0} {
+            via 2 $cx $drainy
+        } else {
+            via 2 $cx $sourcey
+        }
+    }
+    set cs [columns $x $nf $l]
+    return [list [expr {[lindex $cs 0] - 0.15}] [expr {[lindex $cs end] + 0.15}]]
+}
+
+set pmos51 [makecell sg13_hv_pmos w 5 l 1 nf 30 guard 0 conn_gates 1 viagate 0]
+set tailcell [makecell sg13_hv_pmos w 5 l 1 nf 12 guard 0 conn_gates 1 viagate 0]
+set mctcell [makecell sg13_hv_pmos w 5 l 1 nf 8 guard 0 conn_gates 1 viagate 0]
+set mb0cell [makecell sg13_hv_pmos w 5 l 1 nf 1 guard 0 viagate 0]
+set mpdcell [makecell sg13_hv_pmos w 1 l 0.45 nf 1 guard 0 viagate 0]
+
+# current sources in one avdd well: M7P MTAIL M7N, then MPD MB0 MCT
+set p1 86.0
+set p2 76.0
+place m7p $pmos51 82.22 $p1
+place mtail $tailcell 114 $p1
+place m7n $pmos51 145.78 $p1
+place mpd $mpdcell 97 $p2
+place mb0 $mb0cell 103 $p2
+place mct $mctcell 116 $p2
+foreach {key x nf} {m7p 82.22 30 mtail 114 12 m7n 145.78 30} {
+    set span($key) [strap $x $nf 1 [expr {$p1 - 1.2}] [expr {$p1 + 1.2}]]
+}
+set span(mct) [strap 116 8 1 [expr {$p2 - 1.2}] [expr {$p2 + 1.2}]]
+hbar m3 [expr {$p1 + 1.2}] 58 170 0.3
+hbar m3 [expr {$p1 - 1.2}] [lindex $span(m7p) 0] [lindex $span(m7p) 1] 0.3
+hbar m3 [expr {$p1 - 1.2}] [lindex $span(mtail) 0] [lindex $span(mtail) 1] 0.3
+hbar m3 [expr {$p1 - 1.2}] [lindex $span(m7n) 0] [lindex $span(m7n) 1] 0.3
+hbar m3 [expr {$p2 - 1.2}] [lindex $span(mct) 0] 132.15 0.3
+hbar m3 [expr {$p2 + 1.2}] 89.35 123 0.3
+# gates: one Metal1 bar under the first row, the second row's gates up to it
+hbar m1 [expr {$p1 - 2.72}] 61 167 0.16
+vbar m1 103 [expr {$p2 + 2.72}] [expr {$p1 - 2.72}] 0.3
+vbar m1 116 [expr {$p2 + 2.72}] [expr {$p1 - 2.72}] 0.3
+# MB0: source up, drain to ib on Metal3
+via 2 103.69 [expr {$p2 + 1.2}]
+via 2 102.31 [expr {$p2 - 1.2}]
+hbar m3 [expr {$p2 - 1.2}] 102.16 104.45 0.3
+# MPD: source up, drain down to ib, gate to en33; its unused bottom contact padded
+rect m1 96.85 [expr {$p2 - 1.03}] 97.15 [expr {$p2 - 0.64}]
+via 2 97.415 [expr {$p2 + 0.2}]
+vbar m3 97.415 [expr {$p2 + 0.2}] [expr {$p2 + 1.2}] 0.3
+via 2 96.585 [expr {$p2 - 0.2}]
+vbar m3 96.585 72.5 [expr {$p2 - 0.2}] 0.3
+hbar m3 72.5 96.435 104.45 0.3
+vbar m1 97 [expr {$p2 + 0.72}] 79.5 0.2
+stack 1 3 97 79.5
+hbar m3 79.5 84 97 0.3
+via 3 84 79.5
+vbar m4 84 79.5 $gatey(en33) 0.3
+stack 2 4 84 $gatey(en33)
+# the two rows' avdd bars, and ib from the bottom edge
+via 3 89.5 [expr {$p1 + 1.2}]
+via 3 89.5 [expr {$p2 + 1.2}]
+vbar m4 89.5 [expr {$p2 + 1.2}] [expr {$p1 + 1.2}] 0.3
+vbar m4 104.3 12 [expr {$p1 - 2.72}] 0.3
+stack 1 4 104.3 [expr {$p1 - 2.72}]
+via 3 104.3 72.5
+via 3 104.3 [expr {$p2 - 1.2}]
+ring ntap 114 81 112 20
+stack 1 3 58 [expr {$p1 + 1.2}]
+stack 1 3 170 [expr {$p1 + 1.2}]
+# tail up to the pair
+via 3 114 [expr {$p1 - 1.2}]
+vbar m4 114 [expr {$p1 - 1.2}] [lindex $rowy 0] 0.3
+
+# loads, second stage and CMFB loads in one substrate ring
+set n1 52.0
+set m6cell [makecell sg13_hv_nmos w 10 l 0.5 nf 6 guard 0 conn_gates 1 viagate 0]
+set m3cell [makecell sg13_hv_nmos w 9 l 6 nf 2 guard 0 conn_gates 1 viagate 0]
+set mclcell [makecell sg13_hv_nmos w 6 l 6 nf 2 guard 0 conn_gates 1 viagate 0]
+foreach {key cell x nf l w drain} [list \
+        m6p $m6cell 75.5 6 0.5 10 op   m3p $m3cell 87.8 2 6 9 s1p   mcla $mclcell 103.9 2 6 6 cmo \
+        mclb $mclcell 124.1 2 6 6 cmd  m3n $m3cell 140.2 2 6 9 s1n  m6n $m6cell 152.5 6 0.5 10 on] {
+    place $key $cell $x $n1
+    set span($key) [strap $x $nf $l [expr {$n1 + 1.5}] [expr {$n1 - 1.5}]]
+    set gatetop($key) [expr {$n1 + $w / 2.0 + 0.22}]
+    set gatebot($key) [expr {$n1 - $w / 2.0 - 0.22}]
+}
+hbar m3 [expr {$n1 - 1.5}] 69 159 0.3
+stack 1 3 69 [expr {$n1 - 1.5}]
+stack 1 3 159 [expr {$n1 - 1.5}]
+hbar m3 [expr {$n1 + 1.5}] 63.8 [lindex $span(m6p) 1] 0.3
+hbar m3 [expr {$n1 + 1.5}] [lindex $span(m3p) 0] [lindex $span(m3p) 1] 0.3
+hbar m3 [expr {$n1 + 1.5}] [lindex $span(mcla) 0] [lindex $span(mcla) 1] 0.3
+hbar m3 [expr {$n1 + 1.5}] [lindex $span(mclb) 0] [lindex $span(mclb) 1] 0.3
+hbar m3 [expr {$n1 + 1.5}] [lindex $span(m3n) 0] [lindex $span(m3n) 1] 0.3
+hbar m3 [expr {$n1 + 1.5}] [lindex $span(m6n) 0] 164.2 0.3
+# diodes: drain column up to the gate strip
+foreach {key x} {mcla 103.9 mclb 124.1} {
+    set cx [lindex [columns $x 2 6] 0]
+    vbar m1 $cx $n1 $gatetop($key) 0.3
+}
+# second stage gates from the first stage
+foreach {key x target} {m6p 75.5 88 m6n 152.5 140} {
+    vbar m1 $x $gatetop($key) [expr {$gatetop($key) + 0.8}] 0.3
+    via 1 $x [expr {$gatetop($key) + 0.8}]
+    hbar m2 [expr {$gatetop($key) + 0.8}] $x $target 0.3
+    stack 2 4 $target [expr {$gatetop($key) + 0.8}]
+}
+via 3 88 [expr {$n1 + 1.5}]
+via 3 140 [expr {$n1 + 1.5}]
+vbar m4 88 [expr {$n1 + 1.5}] [expr {[lindex $rowy 0] - 6}] 0.3
+vbar m4 140 [expr {$n1 + 1.5}] [expr {[lindex $rowy 0] + 6}] 0.3
+# load gates on cmi
+foreach {key x} {m3p 87.8 m3n 140.2} {
+    vbar m1 $x 45 $gatebot($key) 0.3
+    via 1 $x 45
+}
+hbar m2 45 85 143 0.3
+stack 2 4 98 45
+vbar m4 98 12 45 0.3
+ring hvptap 114 $n1 90 18
+
+# CMFB pair in its own well on ctail
+set c1 28.0
+set mcacell [makecell sg13_hv_pmos w 5 l 1 nf 4 guard 0 conn_gates 1 viagate 0]
+place mca $mcacell 108 $c1
+place mcb $mcacell 120 $c1
+set span(mca) [strap 108 4 1 [expr {$c1 - 1.2}] [expr {$c1 + 1.2}]]
+set span(mcb) [strap 120 4 1 [expr {$c1 - 1.2}] [expr {$c1 + 1.2}]]
+hbar m3 [expr {$c1 + 1.2}] [lindex $span(mca) 0] 132.15 0.3
+hbar m3 [expr {$c1 - 1.2}] 102.85 [lindex $span(mca) 1] 0.3
+hbar m3 [expr {$c1 - 1.2}] [lindex $span(mcb) 0] 125.15 0.3
+ring ntap 114 $c1 28 12
+stack 1 3 128 [expr {$c1 + 1.2}]
+via 3 132 [expr {$c1 + 1.2}]
+via 3 132 [expr {$p2 - 1.2}]
+vbar m4 132 [expr {$c1 + 1.2}] [expr {$p2 - 1.2}] 0.3
+foreach x {103 125} {
+    via 3 $x [expr {$c1 - 1.2}]
+    via 3 $x [expr {$n1 + 1.5}]
+}
+vbar m4 103 12 [expr {$n1 + 1.5}] 0.3
+vbar m4 125 [expr {$c1 - 1.2}] [expr {$n1 + 1.5}] 0.3
+# gates: cms on Metal3 along the bottom, vcm to the bottom edge
+set cmsy 17.0
+foreach {x} {108 120} {
+    vbar m1 $x [expr {$c1 - 2.72}] [expr {$c1 - 3.4}] 0.3
+    via 1 $x [expr {$c1 - 3.4}]
+}
+vbar m2 108 $cmsy [expr {$c1 - 3.4}] 0.3
+via 2 108 $cmsy
+vbar m2 120 12 [expr {$c1 - 3.4}] 0.3
+
+# Miller capacitors and nulling resistors at the sides
+set cccell [makecell cap_cmim w 36 l 36]
+set rzcell [makecell rppd w 1 l 4.398 nx 1 bar 0 guard 0 vias 0]
+set ccy 128.0
+foreach {key x rx zx out vx first} {p 42 67 62.5 op 64 88 n 186 161 165.5 on 164 140} {
+    place cc$key $cccell $x $ccy
+    place rz$key $rzcell $rx $ccy
+    set dir [expr {$x < 114 ? 1 : -1}]
+    # top plate out over the edge of the MIM to a Metal5 island
+    rect m6 [expr {$x + $dir * 17}] [expr {$ccy - 1}] [expr {$zx + $dir * 0.82}] [expr {$ccy + 1}]
+    via5 $zx $ccy
+    via 4 $zx $ccy
+    lassign [pin rz$key R1] hx hy
+    hbar m4 $ccy $zx $hx 0.3
+    vbar m4 $hx $ccy $hy 0.3
+    stack 1 4 $hx $hy
+    lassign [pin rz$key R2] hx hy
+    stack 1 3 $hx $hy
+    hbar m3 $hy $hx $first 0.3
+    via 3 $first $hy
+    # bottom plate to the output line
+    set edge [expr {$x + $dir * 18.6}]
+    rect m5 [expr {$edge - $dir * 1}] [expr {$ccy - 17.6}] [expr {$vx + $dir * 0.5}] [expr {$ccy - 15.6}]
+    via 4 $vx [expr {$ccy - 16.6}]
+    via 3 $vx [expr {$n1 + 1.5}]
+    via 3 $vx [expr {$p1 - 1.2}]
+    vbar m4 $vx [expr {$n1 + 1.5}] [expr {$ccy - 16.6}] 0.3
+}
+
+# CMFB sense: 13 rppd units a side with a dummy at each end, bypass caps below
+set cmcell [makecell rppd w 1 l 59.86 nx 15 bar 0 guard 0 vias 0]
+set ccmcell [makecell cap_cmim w 11.5 l 11.5]
+set cmy 66.0
+set cmsx {108}
+foreach {key x out outx capx} {p 19 op 64 48 n 209 on 164 180} {
+    place rcm$key $cmcell $x $cmy
+    place ccm$key $ccmcell $capx 40
+    for {set k 0} {$k < 15} {incr k} {
+        lassign [pin rcm$key R1_$k] ux($k) ut($k)
+        lassign [pin rcm$key R2_$k] ux($k) ub($k)
+    }
+    # chain from the output at the top of the first unit to cms at the bottom of the last
+    if {$x < 114} {
+        set order {1 2 3 4 5 6 7 8 9 10 11 12 13}
+    } else {
+        set order {13 12 11 10 9 8 7 6 5 4 3 2 1}
+    }
+    for {set i 0} {$i < 12} {incr i} {
+        set a [lindex $order $i]
+        set b [lindex $order [expr {$i + 1}]]
+        set y [expr {$i % 2 ? $ut($a) : $ub($a)}]
+        hbar m1 $y $ux($a) $ux($b) 0.16
+    }
+    set first [lindex $order 0]
+    set last [lindex $order end]
+    via 1 $ux($first) $ut($first)
+    vbar m2 $ux($first) $ut($first) 100 0.3
+    via 2 $ux($first) 100
+    via 1 $ux($last) $ub($last)
+    vbar m2 $ux($last) $cmsy $ub($last) 0.3
+    via 2 $ux($last) $cmsy
+    lappend cmsx $ux($last)
+    foreach k {0 14} {
+        vbar m1 $ux($k) $ut($k) [expr {$cmy + 33}] 0.3
+        vbar m1 $ux($k) $ub($k) [expr {$cmy - 33}] 0.3
+    }
+    ring ptap $x $cmy 26 66
+    # bypass cap: top plate to cms, bottom plate to the output
+    set dir [expr {$x < 114 ? 1 : -1}]
+    rect m6 [expr {$capx - $dir * 5.5}] 39.18 [expr {$capx - $dir * 8.82}] 40.82
+    via5 [expr {$capx - $dir * 8}] 40
+    stack 3 5 [expr {$capx - $dir * 8}] 40
+    vbar m3 [expr {$capx - $dir * 8}] $cmsy 40 0.3
+    lappend cmsx [expr {$capx - $dir * 8}]
+    rect m5 [expr {$capx + $dir * 5}] 39 [expr {$outx + $dir * 0.5}] 41
+    via 4 $outx 40
+    vbar m4 $outx 40 [expr {$n1 + 1.5}] 0.3
+}
+set cmsx [lsort -real $cmsx]
+hbar m3 $cmsy [expr {[lindex $cmsx 0] - 0.15}] [expr {[lindex $cmsx end] + 0.15}] 0.3
+hbar m3 100 0 64.15 0.3
+hbar m3 100 163.85 $blockright 0.3
+via 3 64 100
+via 3 164 100
 
 save $top
 gds write krimo_int1.gds
