@@ -559,10 +559,11 @@ rect m1 119.75 [expr {$ys + 1.14}] 120.25 [expr {$ys + 1.33}]
 # nmos source to the ring above
 vbar m2 108.415 $ys [expr {$ys + 8.5}] 0.2
 via 1 108.415 [expr {$ys + 8.5}]
-# pmos source to its own ring, and the ring to the avdd line
-lassign [pin mip B] bx by
-vbar m2 120.415 $ys [expr {$ys + 2.6}] 0.2
-via 1 120.415 [expr {$ys + 2.6}]
+# pmos source to its own well ring, and the ring to the avdd line
+rect m1 120.5 [expr {$ys - 0.5}] 120.9 $ys
+rect m1 120.9 [expr {$ys - 1.1}] 121.6 [expr {$ys - 0.8}]
+via 1 121.45 [expr {$ys - 0.95}]
+vbar m2 121.45 $gatey(avdd) [expr {$ys - 0.95}] 0.3
 
 # chain ends up to their switches on Metal3
 foreach name {rinp rinn lfbn lfbp lfbpb lfbnb} {
@@ -584,6 +585,8 @@ foreach row {1 2} yc $rowy {
 }
 vbar m4 90 [expr {$qy - 30}] $sourcey 0.3
 vbar m4 138 [expr {$qy - 31.2}] $sourcey 0.3
+via 3 90 $sourcey
+via 3 138 $sourcey
 
 # multi-finger device: place, then put each column's cut on its net's bar
 proc columns {x nf l} {
@@ -832,6 +835,92 @@ hbar m3 100 0 64.15 0.3
 hbar m3 100 163.85 $blockright 0.3
 via 3 64 100
 via 3 164 100
+
+# supplies: avdd from the bottom edge through the current source well to the switch row
+vbar m4 168 12 $gatey(avdd) 0.3
+stack 1 4 168 71
+stack 2 4 168 $gatey(avdd)
+
+# vss spines on Metal4 down both edges, each substrate ring tied to them
+set spines {2 226}
+foreach x $spines {
+    vbar m4 $x 12 306 0.4
+}
+hbar m3 13 2 226 0.4
+via 3 2 13
+via 3 226 13
+proc tospine {layer y x1 x2} {
+    # Metal1 ring side at x1 to the spine at x2
+    stack 1 $layer $x1 $y
+    hbar m$layer $y $x1 $x2 0.3
+    stack $layer 4 $x2 $y
+}
+tospine 3 [expr {$n1 - 1.5}] 69 2
+tospine 3 [expr {$n1 - 1.5}] 159 226
+tospine 2 $cmy 6 2
+tospine 2 $cmy 222 226
+set ringside [expr {($rightend - $leftend + 2) / 2.0}]
+tospine 2 $ry [expr {$rx - $ringside}] 2
+tospine 2 $ry [expr {$rx + $ringside}] 226
+tospine 2 [expr {$ys + 4}] 20 2
+tospine 2 [expr {$ys + 4}] 208 226
+foreach {x tx} {2 10 226 218} {
+    hbar m4 303 $x $tx 0.4
+    foreach dx {-0.3 0.3} {
+        rect via4 [expr {$tx + $dx - 0.1}] 302.9 [expr {$tx + $dx + 0.1}] 303.1
+    }
+    rect m4 [expr {$tx - 0.6}] 302.6 [expr {$tx + 0.6}] 303.4
+}
+
+# labels: every port on metal in the top cell, and a few inner nets by name
+
+proc portlabel {name layer x y} {
+    box values [f [expr {$x - 0.1}]]um [f [expr {$y - 0.1}]]um [f [expr {$x + 0.1}]]um [f [expr {$y + 0.1}]]um
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+proc netlabel {name layer x y} {
+    box values [f [expr {$x - 0.1}]]um [f [expr {$y - 0.1}]]um [f [expr {$x + 0.1}]]um [f [expr {$y + 0.1}]]um
+    label $name c $layer
+}
+
+foreach {group name} {rinp inp lfbn fbn lfbpb fbpb} {
+    portlabel $name m2 [expr {$blockright - 0.3}] $portend($group)
+}
+foreach {group name} {rinn inn lfbp fbp lfbnb fbnb} {
+    portlabel $name m2 0.3 $portend($group)
+}
+portlabel op m3 0.3 100
+portlabel on m3 [expr {$blockright - 0.3}] 100
+portlabel cp m3 0.3 $cpy
+portlabel cn m3 [expr {$blockright - 0.3}] $cny
+portlabel cmo m4 103 12.3
+portlabel cmi m4 98 12.3
+portlabel vcm m2 120 12.3
+portlabel ib m4 104.3 12.3
+foreach name {trim2 trim1 trim0 rst33 en33} {
+    portlabel $name m2 0.3 $gatey($name)
+}
+portlabel avdd m4 168 12.3
+portlabel vss m4 2 12.3
+
+netlabel vgp m4 90 170
+netlabel vgn m4 138 170
+netlabel s1p m4 88 95
+netlabel s1n m4 140 95
+netlabel tail m4 114 95
+netlabel ctail m4 132 60
+netlabel cms m3 114 $cmsy
+netlabel cmd m4 125 40
+netlabel rst33b m2 60 $gatey(rst33b)
+foreach key {cb0p cb1p cb2p cb0n cb1n cb2n} {
+    netlabel $key m4 $dropx($key) [expr {$ys + 10}]
+}
+foreach {group key} {rinp sinp rinn sinn lfbn slfbn lfbp slfbp lfbpb slfbpb lfbnb slfbnb} {
+    netlabel $key m3 $exitx($group) [expr {$ys - 12}]
+}
 
 save $top
 gds write krimo_int1.gds
