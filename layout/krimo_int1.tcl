@@ -201,10 +201,6 @@ set bank(1) {vgp cb2p vgp cb1p vgp cb1p vgp cb2p vgp}
 set bank(2) {vgn cb2n vgn dummy vgn cb0n vgn cb2n vgn}
 set bank(3) {vgn cb2n vgn cb1n vgn cb1n vgn cb2n vgn}
 set bank(4) {vgp cb2p vgp cb0p vgp dummy vgp cb2p vgp}
-set plate(1) cp
-set plate(2) cn
-set plate(3) cn
-set plate(4) cp
 
 # top plate lines on TopMetal2 over each column
 set lines(1) {vgp -4 cb2p 0 cb1p 4}
@@ -523,9 +519,6 @@ foreach {key w nf drain gate} $switchdev {
             vbar m4 $x $drainy $uy 0.3
             via 3 $x $drainy
         }
-        s* {
-            set switchnode($drain) [list $x $drainy]
-        }
     }
 }
 foreach {vg left right} [list vgp $switchx(mdfbpb) 90.0 vgn 138.0 $switchx(mdfbnb)] {
@@ -574,21 +567,24 @@ foreach name {rinp rinn lfbn lfbp lfbpb lfbnb} {
 
 # ota1: the pair above, then the current sources, loads and second stage, then CMFB
 
-# pair connections out of the quad
-foreach row {1 2} yc $rowy {
-    via 3 88 [expr {$yc - 6}]
-    via 3 140 [expr {$yc + 6}]
-    via 3 114 $yc
-    set side [expr {$row == 1 ? 1 : -1}]
-    via 3 90 [expr {$yc + $side * 14.5}]
-    via 3 138 [expr {$yc + $side * 15.7}]
-}
+# pair out of the quad: drains and gates to risers at the sides, tail down the middle
+lassign $rowy upper lower
+via 3 88 [expr {$upper - 6}]
+via 3 88 [expr {$lower - 6}]
+via 3 140 [expr {$upper + 6}]
+via 3 140 [expr {$lower + 6}]
+via 3 114 $upper
+via 3 114 $lower
+via 3 90 [expr {$upper + 14.5}]
+via 3 90 [expr {$lower - 14.5}]
+via 3 138 [expr {$upper + 15.7}]
+via 3 138 [expr {$lower - 15.7}]
 vbar m4 90 [expr {$qy - 30}] $sourcey 0.3
 vbar m4 138 [expr {$qy - 31.2}] $sourcey 0.3
 via 3 90 $sourcey
 via 3 138 $sourcey
 
-# multi-finger device: place, then put each column's cut on its net's bar
+# source and drain columns of a multi-finger device, and their cuts to two bars
 proc columns {x nf l} {
     set pitch [expr {$l + 0.38}]
     set x0 [expr {$x - $nf * $pitch / 2.0}]
@@ -599,15 +595,10 @@ proc columns {x nf l} {
     return $result
 }
 proc strap {x nf l drainy sourcey} {
-    set result {}
-    foreach cx [columns $x $nf $l] c [lsearch -all [columns $x $nf $l] *] {
-        if {$c % 2 == 0} {
-            via 2 $cx $drainy
-        } else {
-            via 2 $cx $sourcey
-        }
-    }
     set cs [columns $x $nf $l]
+    for {set c 0} {$c <= $nf} {incr c} {
+        via 2 [lindex $cs $c] [expr {$c % 2 ? $sourcey : $drainy}]
+    }
     return [list [expr {[lindex $cs 0] - 0.15}] [expr {[lindex $cs end] + 0.15}]]
 }
 
@@ -755,7 +746,7 @@ vbar m2 120 12 [expr {$c1 - 3.4}] 0.3
 set cccell [makecell cap_cmim w 36 l 36]
 set rzcell [makecell rppd w 1 l 4.398 nx 1 bar 0 guard 0 vias 0]
 set ccy 128.0
-foreach {key x rx zx out vx first} {p 42 67 62.5 op 64 88 n 186 161 165.5 on 164 140} {
+foreach {key x rx zx vx first} {p 42 67 62.5 64 88 n 186 161 165.5 164 140} {
     place cc$key $cccell $x $ccy
     place rz$key $rzcell $rx $ccy
     set dir [expr {$x < 114 ? 1 : -1}]
@@ -785,7 +776,7 @@ set cmcell [makecell rppd w 1 l 59.86 nx 15 bar 0 guard 0 vias 0]
 set ccmcell [makecell cap_cmim w 11.5 l 11.5]
 set cmy 66.0
 set cmsx {108}
-foreach {key x out outx capx} {p 19 op 64 48 n 209 on 164 180} {
+foreach {key x outx capx} {p 19 64 48 n 209 164 180} {
     place rcm$key $cmcell $x $cmy
     place ccm$key $ccmcell $capx 40
     for {set k 0} {$k < 15} {incr k} {
@@ -922,6 +913,6 @@ foreach {group key} {rinp sinp rinn sinn lfbn slfbn lfbp slfbp lfbpb slfbpb lfbn
     netlabel $key m3 $exitx($group) [expr {$ys - 12}]
 }
 
-save $top
+
 gds write krimo_int1.gds
 quit -noprompt
