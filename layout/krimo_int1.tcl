@@ -390,9 +390,9 @@ foreach {name side series parallel} $groups {
     }
     if {$side eq "p"} {
         set members [lreverse $members]
-        set portx $blockright
+        set portx [expr {$blockright - 0.15}]
     } else {
-        set portx 0.0
+        set portx 0.15
     }
     set endx $exitx($name)
     set chain [lrange $members 0 [expr {$series - 1}]]
@@ -746,9 +746,9 @@ vbar m2 120 12 [expr {$c1 - 3.4}] 0.3
 set cccell [makecell cap_cmim w 36 l 36]
 set rzcell [makecell rppd w 1 l 4.398 nx 1 bar 0 guard 0 vias 0]
 set ccy 128.0
-foreach {key x rx zx vx first} {p 42 67 62.5 64 88 n 186 161 165.5 164 140} {
+foreach {key x rzx zx vx first} {p 42 67 62.5 64 88 n 186 161 165.5 164 140} {
     place cc$key $cccell $x $ccy
-    place rz$key $rzcell $rx $ccy
+    place rz$key $rzcell $rzx $ccy
     set dir [expr {$x < 114 ? 1 : -1}]
     # top plate out over the edge of the MIM to a Metal5 island
     rect m6 [expr {$x + $dir * 17}] [expr {$ccy - 1}] [expr {$zx + $dir * 0.82}] [expr {$ccy + 1}]

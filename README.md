@@ -64,6 +64,12 @@ The figures at the other corners, the pending list and the reasons are in
 corrected transfer differ as the window identity predicts (0.91 % against 0.08 % at
 tt). In power-down the input draws 0.002 µA and VREF 0.09 µA at fast_hot (pd bench).
 
+The first integrator is drawn (`layout/krimo_int1.tcl`), and
+`signoff run signoff/krimo_int1.toml` passes on it: no DRC violation in the
+kit's deck, LVS matched, 2998 fF of wiring, and ota1_ugb 44.8 MHz at slow_hot on
+the extracted block against the 30 MHz bar. The block is 228 µm by 704.8 µm.
+The whole-macro rows above still simulate its schematic.
+
 One 16 µs whole-macro transient (dc bench, tt) takes 7.3 minutes of one core, and a
 26 µs wake run 10 minutes, against a plan of 1.5 minutes; the whole signoff run took
 43 minutes on 8 cores, and the whole of `.ci/run` in a clean clone 61 minutes.
@@ -83,6 +89,8 @@ list.
 | `make test` | the same set-up, then the measurement, loop-gain and logic tests |
 | `make sim BENCH=ota1 CORNER=slow_hot` | one bench at one corner while designing |
 | `make signoff` | `signoff run signoff/krimo.toml`, every row at every corner |
+| `make gds` | draws the first integrator in Magic into `build/gds/krimo_int1.gds` (part of `make all`) |
+| `make png` | the layout picture in `doc/krimo_int1_layout.png` |
 | `make loop` | the behavioural loop's design sweep (SNDR against RC, window shares at DC), about 4 minutes, into `build/loop/loop.md` |
 
 `.ci/run` runs `make test` and then `signoff run` on every configuration in
@@ -94,6 +102,7 @@ list.
 |---|---|
 | `xschem/` | leaf cells, one block a schematic |
 | `spice/` | the levels above: quantizer, logic wrapper, top level |
+| `layout/` | the first integrator's Magic script and its GDS and picture helpers |
 | `rtl/` | the code-to-PWM logic in SystemVerilog |
 | `benches/` | ngspice testbenches |
 | `scripts/` | Tcl: netlisting and measurements |

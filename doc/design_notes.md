@@ -371,3 +371,109 @@ for example by a preamplifier or a tail node held near its working voltage, and 
 quantizer bench that drives the taps from the ladder and x2 from ota2's output
 impedance. Nothing was changed in the circuit, and the fault stands in the pending
 list.
+## First integrator layout
+
+`layout/krimo_int1.tcl` draws krimo_int1 in Magic with the kit's device
+generators and wires it with explicit boxes, and `make gds` writes
+build/gds/krimo_int1.gds. Magic leaves EXTBlock off the rppd units, so
+`layout/extblock.py` adds it in the GDS: 0.18 µm around each resistor's poly,
+with gaps under the 0.31 µm EXTBlock space filled. The block is 228 µm by
+704.8 µm (160 700 µm²), and the C1 banks take 60 % of it.
+
+![krimo_int1 layout](krimo_int1_layout.png)
+
+The picture is written by `make png` (`layout/png.py`). From the top down:
+
+- **C1 banks.** 66 cap_cmim units of 34.45 µm on a 38 µm pitch, six columns of
+  eleven. The outer ring of 30 units are dummies whose top plates are joined on
+  TopMetal1 and bottom plates on Metal5, both tied to vss. The four inner
+  columns hold the banks as P N N P. Counting from the bottom, the P columns
+  are F b2 F b1 F b1 F b2 F and F b2 F b0 F D F b2 F, and the N columns the same
+  with b0 and D swapped, so the 14 units of code 4 (fixed part and bit 2) share
+  one centroid on both sides. D is a spare dummy, its plates shorted and tied to
+  vss. Every unit's top plate goes up to its net's TopMetal2 line over the
+  column, and the lines come down to TopMetal1 buses below the array. The
+  bottom plates are strapped on Metal5 down each column (on Metal4 past D) and
+  leave as cp and cn on Metal3.
+- **Switch row.** The sixteen thick-oxide switches and the reset inverter in
+  one substrate ring. Each side's sources sit on a Metal3 bar that is its
+  virtual ground, and the gates come from seven Metal2 lines that reach the left
+  edge.
+- **Resistor array.** One row of 100 rppd units (1 µm by 9.373 µm, bar 0): Rin
+  and the four feedback legs, 96 units, with two dummies at each end. One half
+  of the row is filled in a largest-remainder order and the other half is its
+  mirror image, so each Rin and each leg has its centroid at the middle. Every
+  chain is joined on a Metal2 track of its own above and below the row. The P
+  chains run from their ports on the right edge to their switches on the left,
+  and the N chains the other way; the four parallel units of a leg are its
+  last four, next to the switch end, as the schematic has them.
+- **ota1.** The input pair is an ABBA over BAAB quad of 100 µm segments (four
+  25 µm fingers), with a shorted dummy at each row end, in an n-well of its own
+  that a ring and a middle strip tie to tail. Below it come the current
+  sources in one avdd well, the loads, second stage and CMFB loads in one
+  substrate ring, and the CMFB pair in a ctail well. The Miller capacitors with
+  their nulling resistors and the CMFB sense resistors sit at the sides.
+
+| port | edge | layer |
+|---|---|---|
+| inn, fbp, fbnb | left, resistor array | Metal2 |
+| inp, fbn, fbpb | right, resistor array | Metal2 |
+| trim2, trim1, trim0, rst33, en33 | left, switch row | Metal2 |
+| cp / cn | left / right, below the banks | Metal3 |
+| op / on | left / right, beside the CMFB resistors | Metal3 |
+| cmi, cmo, ib, avdd, vss | bottom | Metal4 |
+| vcm | bottom | Metal2 |
+
+The vss spines run up both edges on Metal4 and every substrate ring is tied to
+them. The netlist simulated at the level above keeps the schematic's net names
+for vgp, vgn, s1p, s1n, tail, ctail, cms and cmd.
+
+`signoff run signoff/krimo_int1.toml` passes: no violation in the kit's KLayout
+deck, 134 devices and 21 ports matched, 2998 fF of wiring capacitance, and the
+ota1_ugb row met on the extracted block. vgp and vgn carry 371 and 359 fF of
+it, cp and cn 317 and 301 fF, op and on 66 and 69 fF. The planted fault
+int1_pair_cut (the lower row's s1p cut left out) is caught by LVS. On the
+extracted block (`signoff sim signoff/krimo_int1.toml ota1 --corner CORNER
+--samples 0`, and `--schematic` for the last column):
+
+| corner | ugb_mhz | pm_deg | cm_pm_deg | schematic ugb_mhz, pm_deg, cm_pm_deg |
+|---|---|---|---|---|
+| tt | 66.5 | 88.4 | 58.4 | |
+| slow_cold | 89.7 | 94.9 | 64.1 | |
+| slow_hot | 44.8 | 88.9 | 59.2 | 45.9, 92.2, 59.9 |
+| fast_hot | 51.9 | 78.5 | 51.0 | |
+
+The noise bench on the extracted block gives 10.83 µVrms at slow_hot, against
+10.85 µVrms on the schematic (`signoff sim signoff/krimo_int1.toml noise
+--corner slow_hot --samples 0`). The whole-macro benches of krimo.toml still
+simulate int1's schematic. The extracted block has every finger as a device
+of its own (178 MOSFETs against the schematic's 34) and 1553 wiring
+capacitors, so bringing it into the whole-macro runs will cost run time.
+
+**A bent rppd extracts as nonsense.** Magic's snake rppd of 13 folds came out of
+extraction as one device with l = 1.548 mm, a negative w and both ends on one
+net. RCMP and RCMN are therefore drawn as 13 straight units of 59.86 µm in
+series, which netgen merges back into the schematic's 778.18 µm. The 12 extra
+pairs of contact heads add 840 Ω to the 200.0 kΩ (0.42 % at tt, kit model in a
+scratch deck), which only moves the common-mode sense, so the schematic keeps
+one resistor. Units of 9.373 µm are drawn 9.37 µm on Magic's 5 nm grid, the same
+for Rin and the legs.
+
+**Joined gates with gate vias broke Metal2 spacing.** With conn_gates and the
+generator's gate vias, the Metal2 strap over the gate contacts came 0.105 µm
+from the source and drain Metal2 (M2.b, 10 errors on one 4-finger pair segment).
+Every transistor is now drawn with viagate 0, and its gates are joined on the
+generator's Metal1 strip.
+
+**ThickGateOx under the n-well ring was too narrow.** The ring's diffusion of
+0.3 µm left a ThickGateOx strip under the 0.86 µm minimum (TGO.f). The rings are
+drawn with 0.5 µm diffusion.
+
+**Label positions all came back the same.** Magic's findlabel does not move a
+box that belongs to another cell, so every rppd unit read one x. The script now
+sets the box in the child cell before findlabel, and a label it cannot find
+stops the build.
+
+**vgp and vgn open at the first LVS.** The Metal4 risers from the pair's gate
+lines ended on the switch row's virtual-ground bars without a cut (signoff
+extract). The cuts were added.
