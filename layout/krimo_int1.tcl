@@ -124,6 +124,8 @@ proc tapstrip {kind y x1 x2} {
 }
 
 # input pair: ABBA over BAAB, 25 um fingers, a dummy at each row end
+# Every transistor is drawn without gate vias: on joined gates their Metal2
+# comes 0.105 um from the source and drain Metal2.
 
 set paircell [makecell sg13_hv_pmos w 25 l 1.2 nf 4 guard 0 conn_gates 1 viagate 0]
 set pairdummy [makecell sg13_hv_pmos w 25 l 1.2 nf 2 guard 0 conn_gates 1 viagate 0]
@@ -772,6 +774,8 @@ foreach {key x rzx zx vx first} {p 42 67 62.5 64 88 n 186 161 165.5 164 140} {
 }
 
 # CMFB sense: 13 rppd units a side with a dummy at each end, bypass caps below
+# The 778.18 um resistors are straight units in series because Magic extracts a
+# bent rppd wrongly; netgen merges them back into one.
 set cmcell [makecell rppd w 1 l 59.86 nx 15 bar 0 guard 0 vias 0]
 set ccmcell [makecell cap_cmim w 11.5 l 11.5]
 set cmy 66.0
