@@ -3,7 +3,7 @@
 GDS_BUILD := build/gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: gds png
+.PHONY: gds png pex
 
 all: gds
 
@@ -21,3 +21,12 @@ png: doc/krimo_int1_layout.png
 
 doc/krimo_int1_layout.png: $(GDS_BUILD)/krimo_int1.gds layout/png.py
 	klayout -zz -rd gds=$< -rd png=$@ -r layout/png.py
+
+# Magic's extraction with the fingers folded, for every bench that holds int1
+all: pex
+
+pex: build/pex/krimo_int1.spice
+
+build/pex/krimo_int1.spice: build/gds/krimo_int1.gds build/netlist/krimo_int1.spice scripts/pex_merge.tcl
+	signoff extract signoff/krimo_int1.toml krimo_int1
+	tclsh scripts/pex_merge.tcl build/extracted/krimo_int1.spice $@

@@ -41,8 +41,6 @@ xdrvp vref vss pwm_p25 pwm_pb25 outp outp_b krimo_drv
 xdrvn vref vss pwm_n25 pwm_nb25 outn outn_b krimo_drv
 
 * estimated wire loads until drawn
-xwx1p x1p vss cparasitic c=100f
-xwx1n x1n vss cparasitic c=100f
 xwx2p x2p vss cparasitic c=150f
 xwx2n x2n vss cparasitic c=150f
 xwopb outp_b vss cparasitic c=200f

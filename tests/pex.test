@@ -1,0 +1,53 @@
+# Tests of the finger folding of extracted netlists
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts pex_merge.tcl]
+set cases [file join $here cases]
+
+proc read_case {name} {
+    set handle [open [file join $::cases $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc device {text name} {
+    foreach line [split $text \n] {
+        if {[lindex $line 0] eq $name} {
+            return $line
+        }
+    }
+    return ""
+}
+
+test fold-both-orientations {two fingers fold into one, areas summed as seen from the first} -body {
+    set merged [pex::merge [read_case pex_fingers.spice]]
+    device $merged X1
+} -result {X1 a g b vss sg13_hv_nmos w=1e-05 l=4.5e-07 ng=2 ad=2e-12 as=5e-12 pd=8e-06 ps=1.4e-05 pre_layout=0}
+
+test fold-other-gate {a finger on another gate stays apart} -body {
+    set merged [pex::merge [read_case pex_fingers.spice]]
+    list [device $merged X2] [lrange [device $merged X3] 0 8]
+} -result {{} {X3 a h b vss sg13_hv_nmos w=5e-06 l=4.5e-07 ng=1}}
+
+test fold-dummy {a transistor with every terminal on one net is left out} -body {
+    device [pex::merge [read_case pex_fingers.spice]] X4
+} -result {}
+
+test fold-passives {resistors, continuation lines and capacitors pass unchanged} -body {
+    set merged [pex::merge [read_case pex_fingers.spice]]
+    list [device $merged X5] [device $merged C1]
+} -result {{X5 a b vss rppd l=9.37u  w=1u} {C1 a vss 1.5f}}
+
+test fold-garbled {a garbled width fails} -body {
+    pex::merge [read_case pex_garbled.spice]
+} -returnCodes error -match glob -result {*'5x' is no number*}
+
+test number-suffixes {scale suffixes read as SPICE reads them} -body {
+    lmap value {2.5u 3meg 1e-6 0.27229n 4.5F} {format %.6g [pex::number $value]}
+} -result {2.5e-06 3e+06 1e-06 2.7229e-10 4.5e-15}
+
+cleanupTests
