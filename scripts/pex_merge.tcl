@@ -1,23 +1,27 @@
-# Fold the fingers of an extracted netlist back into multi-finger transistors
+# Reduce an extracted netlist for the whole-macro transient
 # usage: tclsh scripts/pex_merge.tcl EXTRACTED.spice MERGED.spice
 #
-# Magic writes every finger as a transistor of its own, which costs the
-# whole-macro transient a quarter of its time. Fingers that share gate, bulk,
-# model, length and finger width and join the same two diffusion nets become
-# one transistor with ng fingers, the summed width and the summed junction
-# areas and perimeters, so the kit's model sees what the schematic gives it.
-# Transistors with drain, gate and source on one net are dummies and are left
-# out. Resistors, capacitors and the parasitic capacitors pass unchanged.
+# Magic writes every finger as a transistor of its own and some 1500 wiring
+# capacitors, which together made the whole-macro transient half as slow again.
+# Fingers that share gate, bulk, model, length and finger width and join the
+# same two diffusion nets become one transistor with ng fingers, the summed
+# width and the summed junction areas and perimeters, as the schematic gives
+# it. Transistors with drain, gate and source on one net are dummies and are
+# left out. A coupling capacitor under 1 fF goes to ground at both of its nets,
+# and each net keeps one capacitor to ground, so every net keeps its load.
+# Devices other than transistors pass unchanged.
 
 namespace eval ::pex {
     variable transistors {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos}
-    variable scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    variable scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 a 1e-18}
+    variable ground vss
+    variable coupling_floor 1e-15
 }
 
 # SPICE number with an optional scale suffix
 proc ::pex::number {text} {
     variable scale
-    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$} $text -> value suffix]} {
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkga])?$} $text -> value suffix]} {
         error "pex: '$text' is no number"
     }
     if {$suffix eq ""} {
@@ -82,11 +86,49 @@ proc ::pex::transistor {line} {
     return $device
 }
 
+# A wiring capacitor line as {name net net farads}, or "" for any other line
+proc ::pex::capacitor {line} {
+    set words [regexp -all -inline {\S+} $line]
+    if {![string match -nocase c* [lindex $words 0]] || [llength $words] != 4} {
+        return ""
+    }
+    return [list [lindex $words 0] [lindex $words 1] [lindex $words 2] [pex::number [lindex $words 3]]]
+}
+
 proc ::pex::merge {text} {
-    set order {}
+    variable ground
+    variable coupling_floor
     set groups [dict create]
+    set grounded [dict create]
     set output {}
     foreach line [pex::lines $text] {
+        set capacitor [pex::capacitor $line]
+        if {$capacitor ne ""} {
+            lassign $capacitor name first second farads
+            if {$first eq $second} {
+                continue
+            }
+            if {$first ne $ground && $second ne $ground && $farads >= $coupling_floor} {
+                lappend output [list line $line]
+                continue
+            }
+            foreach net [list $first $second] {
+                if {$net eq $ground} {
+                    continue
+                }
+                if {![dict exists $grounded $net]} {
+                    lappend output [list ground $net]
+                    dict set grounded $net 0.0
+                }
+                dict set grounded $net [expr {[dict get $grounded $net] + $farads}]
+            }
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            set ends $line
+            continue
+        }
+
         set device [pex::transistor $line]
         if {$device eq ""} {
             lappend output [list line $line]
@@ -115,10 +157,15 @@ proc ::pex::merge {text} {
     }
 
     set result {}
+    set count 0
     foreach item $output {
         lassign $item kind value
         if {$kind eq "line"} {
             lappend result $value
+            continue
+        }
+        if {$kind eq "ground"} {
+            lappend result [format "Cg%d %s %s %.6g" [incr count] $value $ground [dict get $grounded $value]]
             continue
         }
         set device [dict get $groups $value]
@@ -127,6 +174,9 @@ proc ::pex::merge {text} {
             [list [format w=%.6g $w] [format l=%.6g $l] [format ng=%d [expr {round($ng)}]] \
                 [format ad=%.6g $ad] [format as=%.6g $as] [format pd=%.6g $pd] [format ps=%.6g $ps]] \
             $extra]]
+    }
+    if {[info exists ends]} {
+        lappend result $ends
     }
     return [join $result \n]
 }

@@ -37,10 +37,15 @@ test fold-dummy {a transistor with every terminal on one net is left out} -body 
     device [pex::merge [read_case pex_fingers.spice]] X4
 } -result {}
 
-test fold-passives {resistors, continuation lines and capacitors pass unchanged} -body {
+test fold-passives {resistors and continuation lines pass unchanged} -body {
+    device [pex::merge [read_case pex_fingers.spice]] X5
+} -result {X5 a b vss rppd l=9.37u  w=1u}
+
+test wiring-capacitors {a small coupling goes to ground on both nets, a large one stays, one to ground a net} -body {
     set merged [pex::merge [read_case pex_fingers.spice]]
-    list [device $merged X5] [device $merged C1]
-} -result {{X5 a b vss rppd l=9.37u  w=1u} {C1 a vss 1.5f}}
+    list [device $merged Cg1] [device $merged Cg2] [device $merged Cg3] [device $merged C4] \
+        [llength [regexp -all -inline -line {^C} $merged]] [lindex [split [string trim $merged] \n] end]
+} -result {{Cg1 a vss 2e-15} {Cg2 b vss 1.5e-15} {Cg3 g vss 2.5e-16} {C4 a b 2f} 4 {.ends cell}}
 
 test fold-garbled {a garbled width fails} -body {
     pex::merge [read_case pex_garbled.spice]
