@@ -67,7 +67,7 @@ C {lab_pin.sym} 20 290 0 0 {name=l37 lab=avdd}
 C {lab_pin.sym} -20 320 0 0 {name=l38 lab=strobe_2}
 C {lab_pin.sym} 20 350 0 0 {name=l39 lab=tail}
 C {lab_pin.sym} 20 320 0 0 {name=l40 lab=avdd}
-T {starved tail: the pair integrates slowly at 0.4 to 0.8 V overdrive, so its 3 nm length mismatch and the latch matter little} -60 390 0 0 0.2 0.2 {}
+T {starved tail. The pair integrates slowly, well below 1 V of overdrive, so its 3 nm length spread and the latch matter little} -60 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 320 0 0 {name=MP5 l=3u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 290 0 0 {name=l41 lab=tail}
 C {lab_pin.sym} 380 320 0 0 {name=l42 lab=sp}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 1620 610 0 0 {name=l81 lab=avdd}
 C {lab_pin.sym} 1580 640 0 0 {name=l82 lab=o1}
 C {lab_pin.sym} 1620 670 0 0 {name=l83 lab=o1b}
 C {lab_pin.sym} 1620 640 0 0 {name=l84 lab=avdd}
-T {equal inverters on o1 and o2. A latch gate here would load them by its state and give 0.7 mV of offset that flips with the last decision} 1540 710 0 0 0.2 0.2 {}
+T {equal inverters on o1 and o2. A latch gate here would load them by its state and move the threshold by 3.7 mV with the last decision} 1540 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 640 0 0 {name=MN10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 610 0 0 {name=l85 lab=o1b}
 C {lab_pin.sym} 1980 640 0 0 {name=l86 lab=o1}

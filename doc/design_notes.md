@@ -195,3 +195,150 @@ chopped ota1 is the planned cure.
 at vin = 0, seeds 3 and 5 stop at 10.2 and 13.3 µs with no recorded cause. The
 other ten give -1.14 to 1.25 mV of input offset. The stretch row is therefore
 not measured, and the case is open in the pending list.
+
+## RC tune
+
+The tune trims C1 and C2 against a replica of Rin·C1 during the hold. krimo_rctune
+charges its bank Crep from VREF through Rrep, and krimo_cmpt compares vrep with
+ladder tap t4 (0.475 VREF, 1.1875 V) at the end of a fixed charge time. Rrep is 48
+Rin units in series (six Rin strings, 119 kΩ) with a charge switch a sixth the size
+of the Rin enable switch. Crep is C1's bank with units of a quarter of the C1 unit,
+ten fixed and binary bits of 1, 2 and 4 behind thick-oxide switches at vrep. So
+Rrep·Crep = 1.5 Rin·C1 at every code. The fixed units are a little smaller than
+the bit units (16.55 µm against 17.23 µm), because 0.34 pF at vrep is not in the
+bank: the comparator's 0.25 pF sampling cap, the switch junctions, the rppd
+capacitance and 20 fF of estimated wiring. The layout must refit the fixed part to
+the extracted vrep, since every 10 fF there moves the ratio by 0.13 % at code 7
+and 0.22 % at code 0.
+
+Each SAR bit takes 12 clocks of 62.5 ns, so three bits fit from clock 2 to clock 38
+of the 48-clock hold:
+
+| clocks | logic output | what happens |
+|---|---|---|
+| 2 | dis | the trial code is applied and Crep is emptied (1.4 µV left at worst) |
+| 8 | chg | Crep charges from VREF through Rrep for 500 ns |
+| 1 | none | vrep holds, so skew between chg33 and clk33 does not matter |
+| 1 | clk_t | the comparator samples vrep and t4 and latches, and tune is valid 17 ns after clk33 rises at worst |
+
+tune is high when vrep ended above the tap. The replica RC is then short, and the
+trial bit stays. Rrep carries current only while chg charges Crep, so the replica
+draws nothing outside the tune, but the logic must never assert chg and dis
+together. With x = -ln(1 - 0.475) = 0.644, vrep reaches the tap after 500 ns
+when Rrep·Crep = 776 ns, which is 1.5 × 517 ns. We put that threshold at 500 ns ×
+√(15/14), the geometric middle of codes 4 and 5, so a nominal Rin·C1 of 500 ns sits
+in the middle of code 4. To move the target, the threshold in terms of Rin·C1 is
+N × 62.5 ns / (1.5 x) for N charge clocks and a tap at VREF (1 - e^-x). vrep
+moves by VREF x e^-x = 0.85 V per unit of ln(RC), so half a trim step is 24 mV at
+code 7, 29 mV at code 4 and 37 mV at code 1.
+
+The replica against a copy of Rin and the C1 bank (rctune bench, schematic, one
+run at each corner):
+
+| corner | worst ratio error over codes 0 to 7 (track_pct) | code | Rin·C1 at that code against 500 ns | smallest SAR margin |
+|---|---|---|---|---|
+| tt | 0.17 % | 4 | +0.03 % | 27.0 mV |
+| slow_cold | 0.30 % | 2 | +2.67 % | 8.7 mV |
+| slow_hot | 0.56 % | 1 | -2.74 % | 17.0 mV |
+| fast_hot | 0.59 % | 7 | +0.61 % | 19.2 mV |
+
+The codes are those of the real comparator, which agreed with vrep against the tap
+at every code and corner (cmp_wrong = 0). At tt, code 4 ends at vrep = 1214.7 mV
+against a tap of 1187.7 mV. Over eight mismatch samples at tt (replica, tap and the
+integrator copy) the code stays 4, the ratio error at code 4 runs from 0.01 to
+0.48 % (σ 0.16 %) and the smallest SAR margin from 23.5 to 26.3 mV.
+
+The tune comparator (cmpt bench, schematic), with t4 from the ladder, the two idle
+flash comparators on that tap, and the replica at code 4 on vrep:
+
+| corner | offset without mismatch | decision at 1 mV (clk33 to q) | to tune through lsdn | tap disturbance |
+|---|---|---|---|---|
+| tt | -0.61 mV | 10.1 ns | 10.4 ns | 28.9 mV |
+| slow_cold | -0.25 mV | 11.1 ns | 11.6 ns | 22.7 mV |
+| slow_hot | -0.14 mV | 16.6 ns | 17.0 ns | 22.3 mV |
+| fast_hot | -0.92 mV | 10.9 ns | 11.2 ns | 36.0 mV |
+
+Over eight mismatch samples at tt the offset runs from -3.18 to +0.88 mV, with a
+mean of -0.83 mV and σ = 1.34 mV, well inside 5 mV. Eight samples pin σ only to
+within a factor of about 1.5 either way. The threshold moves by at most 0.04 mV with
+the last decision, q is low and qb high when disabled with the strobe still
+running, and the supply current between strobes is below 0.01 µA at every corner.
+A 3σ offset of 4 mV is 0.5 % of RC, and 3σ of replica mismatch another 0.5 %.
+
+**The quantization alone can exceed 5 % between the corners.** With the threshold
+centred on the code 4 step, the trimmed Rin·C1 at code c can land anywhere from
+1.035 (10 + c)/(11 + c) - 1 to +3.5 %, and the low end reaches -5.2 % at code 1
+and -4.5 % at code 2. A process between slow_cold and slow_hot (RC factor 1.21 to 1.24) ends
+on code 1 at up to -5.2 % before offset and mismatch. At the four corners the
+trimmed errors stay within ±2.8 %. A bank with a finer step at the low codes, or a
+threshold that depends on the code, would be needed to hold ±5 % at 3σ over the
+whole range.
+
+**Kickback from a plain StrongARM moved the threshold by more than 80 mV.** Tap t4
+sits behind 62.5 kΩ of ladder, vrep on about 6 pF. In a first version without
+sampling, run in a copy of the cmpt bench, the tail lifted t4 by 375 mV at tt and
+275 mV at slow_cold as it switched on, and the latch decided long before the tap
+recovered. The comparator now samples both inputs on equal 0.25 pF caps through
+NMOS switches that open on the strobe, and the tail turns on two inverter delays
+later, so the kick lands alike on both caps and never reaches the ladder. What the
+tap still sees is the dip of 22 to 36 mV as its switch opens, which settles with
+about 62.5 kΩ × 0.35 pF (22 ns), long before the next bit.
+
+**An offset that followed the last decision.** With the NOR output latch of
+krimo_cmp on o1 and o2, the threshold after a high decision lay 3.7 mV (tt) and
+6.8 mV (fast_hot) above the one after a low decision, in the same copy of the
+bench. The latch gates load o1 and o2 differently depending on what the latch
+holds. Two equal inverters now buffer o1 and o2 into a NAND latch, and the
+difference (hysteresis_mv) is below 0.04 mV.
+
+**Offset σ of 8.6 mV at the first sizing.** A 12u/1u pair on a strong 10u tail with
+0.45 µm latch devices gave σ = 8.6 mV over 12 seeds at tt in the same copy of the
+bench, mostly from the pair and both latch pairs. Besides the Vth term, the kit's
+thick-oxide mismatch has a 3 nm spread of L and W per device, so a 1 µm pair at
+more than 1 V of overdrive loses 0.3 % of its β to it, which is a few mV. A 12u/3u
+pair, 1 µm latch devices and a starved 1u/2u tail, which keeps the pair's
+overdrive well below 1 V, brought it to the figures above.
+
+**The replica was first fitted to a reading of Rin·C1 that counted the junctions at
+vg.** A reading from the phase of vg against the input puts the switch junctions at
+vg in parallel with C1, and read 502.7 ns at code 4 at tt against 500.2 ns. In the
+integrator the OTA holds vg, so those junctions carry no signal. The rctune bench
+now reads Rin at DC and C1 from the plate the OTA drives with vg held, and the
+fixed part was refitted.
+
+**The replica ratio spreads by 1.2 % over the corners.** The resistor units track
+exactly, but the charge switch works at vrep (0 to 1.19 V) while the Rin switch
+sits at 1.25 V, so their Ron move differently with supply and temperature, and the
+0.34 pF at vrep does not follow the cmim corners. A 1.5u charge switch narrowed the
+spread at code 0 only from 1.11 to 1.06 %, so we kept the scaled 2.2u and centred
+the ratio at tt (+0.17 %) between slow_hot (-0.56 %) and fast_hot (+0.59 %).
+
+**'Timestep too small' in the comparator benches.** With the signoff reltol of
+1e-3, and with lsup or a kit buffer in the enable path, a few bisection runs
+stopped as the latch flipped, always reporting a node of the enable path. Neither
+a 10 fF wiring load there nor a gmin change cured it on every sample. The cmpt and
+cmp_offset benches now set reltol 1e-4 in the deck and drive en33, en33b and clk33
+at AVDD through 1 kΩ, after which every corner and sample ran.
+
+**Flash comparator offset, inside the quantizer.** The cmp_offset bench bisects x2
+against th4 (t5 - t4, +125 mV) and th7 (t8 - t1, +875 mV) with the whole quantizer,
+so each tap carries its two comparators and its wiring. krimo_cmp was not changed.
+
+| corner, run | th4 offset | th7 offset | th4 hysteresis | th7 hysteresis |
+|---|---|---|---|---|
+| tt | -7.9 mV | -27.5 mV | 8.1 mV | 10.8 mV |
+| slow_cold | -12.1 mV | -47.0 mV | 3.6 mV | 5.7 mV |
+| slow_hot | -13.1 mV | -60.4 mV | 6.4 mV | 8.9 mV |
+| fast_hot | -7.0 mV | -24.0 mV | 16.7 mV | 19.6 mV |
+| tt, 8 mismatch samples | mean -5.8, σ 9.7 mV | mean -23.8, σ 20.4 mV | 7.8 to 8.5 mV | 10.1 to 11.0 mV |
+
+σ at th4 is inside the 15 mV budget, and σ at th7 is not. The systematic part has
+the causes we met in the tune comparator. The taps sit behind 55 to 62 kΩ while int2
+drives x2, so the tails' kick moves the taps and not x2, and we expect it to grow
+with the spread of the four input gates, which is largest at th7. The NOR latch gives the
+threshold a dependence on the last decision, so it moves against the last code.
+Sampled inputs and the buffered latch of krimo_cmpt should remove most of both, as
+they did there.
+Note also that krimo_cmpt keeps its 0.25 pF sampling cap on t4 while the loop runs,
+so th3 and th4 will see a smaller kick on t4 than the other thresholds on their
+taps.
