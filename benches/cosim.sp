@@ -193,7 +193,8 @@ meas tran joined min v(pwm_p) from=$&ts to=$&te
 let boundary_glitches = joined lt half
 
 * RC-tune SAR: three charges of 8 clocks from hold clocks 6, 20 and 34, each
-* followed half a clock later by the strobe, and dis low from each charge to its decision
+* followed half a clock later by a strobe of one clock, the last one held until
+* power-down, and dis low from each charge to its decision
 let sar_bad = 0
 let chg_err_clocks = 0
 let clkt_err_clocks = 0
@@ -205,13 +206,15 @@ while bit lt 3
   meas tran c_rise when v(chg)=$&half rise=$&n from=$&hold_start
   meas tran c_fall when v(chg)=$&half fall=$&n from=$&hold_start
   meas tran t_rise when v(clk_t)=$&half rise=$&n from=$&hold_start
-  meas tran t_fall when v(clk_t)=$&half fall=$&n from=$&hold_start
   meas tran d_fall when v(dis)=$&half fall=$&n from=$&hold_start
   meas tran d_rise when v(dis)=$&half rise=$&n from=$&hold_start
   let chg_err_clocks = max(chg_err_clocks, abs(c_rise - expect_rise)/slot)
   let chg_err_clocks = max(chg_err_clocks, abs(c_fall - c_rise - 8*slot)/slot)
   let clkt_err_clocks = max(clkt_err_clocks, abs(t_rise - c_fall - slot/2)/slot)
-  let clkt_err_clocks = max(clkt_err_clocks, abs(t_fall - t_rise - slot)/slot)
+  if bit lt 2
+    meas tran t_fall when v(clk_t)=$&half fall=$&n from=$&hold_start
+    let clkt_err_clocks = max(clkt_err_clocks, abs(t_fall - t_rise - slot)/slot)
+  end
   let dis_err_clocks = max(dis_err_clocks, abs(d_fall - c_rise)/slot)
   let dis_err_clocks = max(dis_err_clocks, abs(d_rise - c_rise - 10*slot)/slot)
   let bit = bit + 1
@@ -219,9 +222,9 @@ end
 let ts = hold_start + 48*slot
 let te = en_fall
 meas tran late_chg max v(chg) from=$&ts to=$&te
-meas tran late_clkt max v(clk_t) from=$&ts to=$&te
+meas tran late_clkt min v(clk_t) from=$&ts to=$&te
 meas tran late_dis min v(dis) from=$&ts to=$&te
-let sar_bad = (late_chg gt half) + (late_clkt gt half) + (late_dis lt half)
+let sar_bad = (late_chg gt half) + (late_clkt lt half) + (late_dis lt half)
 
 * trim code in run and after power-down
 let t_run = run_start + 1e-6

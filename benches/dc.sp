@@ -27,12 +27,13 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 .control
-save v(xdut.rst33) v(outp) v(outn) v(vref) v(avdd) v(dvdd) v(vinref) i(vavdd) i(vdvdd) i(vvref)
+save v(xdut.rst33) v(xdut.trim33_2) v(xdut.trim33_1) v(xdut.trim33_0) v(outp) v(outn) v(vref) v(avdd) v(dvdd) v(vinref) i(vavdd) i(vdvdd) i(vvref)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 tran 1n 16u 0 2n
 let power = -(v(avdd)*i(vavdd) + v(dvdd)*i(vdvdd) + v(vref)*i(vvref))
 set wr_singlescale
 set wr_vecnames
 wrdata dc.dat v(outp) v(outn) v(vref) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) power v(vinref)
++ v(xdut.rst33) v(avdd) v(xdut.trim33_2) v(xdut.trim33_1) v(xdut.trim33_0)
 .endc
 .end

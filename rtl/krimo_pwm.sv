@@ -163,7 +163,7 @@ module krimo_pwm (
     logic [2:0] trim;
     logic [1:0] tune_bit;
     logic [3:0] tune_step;
-    logic       tuning;
+    logic       tuning, tuned;
 
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
@@ -171,11 +171,13 @@ module krimo_pwm (
             tune_bit  <= 2'd2;
             tune_step <= '0;
             tuning    <= 1'b0;
+            tuned     <= 1'b0;
         end else if (asleep) begin
             trim      <= 3'b100;
             tune_bit  <= 2'd2;
             tune_step <= '0;
             tuning    <= 1'b0;
+            tuned     <= 1'b0;
         end else if (!running && !tuning && hold_count == 7'(TuneStart - 1)) begin
             trim      <= 3'b100;
             tune_bit  <= 2'd2;
@@ -187,6 +189,7 @@ module krimo_pwm (
             tune_step      <= '0;
             if (tune_bit == 2'd0) begin
                 tuning <= 1'b0;
+                tuned  <= 1'b1;
             end else begin
                 tune_bit <= tune_bit - 2'd1;
                 trim[tune_bit - 2'd1] <= 1'b1;
@@ -199,6 +202,8 @@ module krimo_pwm (
     // replica switches and the comparator strobe
     // chg and dis come from flops so that they never glitch. clk_t rises half a
     // clock after chg falls, so the charge switch is open before the comparator fires.
+    // Once the code is set clk_t stays high, which keeps the tune comparator's
+    // sampling capacitor off the ladder tap that two flash comparators share.
     logic chg, dis, compare, clk_t;
     logic next_tuning;
     logic [3:0] next_step;
@@ -221,7 +226,7 @@ module krimo_pwm (
 
     always_ff @(negedge clk or negedge en) begin
         if (!en) clk_t <= 1'b0;
-        else     clk_t <= compare;
+        else     clk_t <= compare | tuned;
     end
 
     // outputs

@@ -321,6 +321,60 @@ proc ::measure::code_at {table names supply time} {
     return $code
 }
 
+# Least-squares slope of a column over a window, in units per second
+proc ::measure::slope {times values from to} {
+    measure::check_window $times $from $to
+    set count 0
+    set sum_t 0.0
+    set sum_v 0.0
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to} {
+            incr count
+            set sum_t [expr {$sum_t + $time}]
+            set sum_v [expr {$sum_v + $value}]
+        }
+    }
+    if {$count < 3} {
+        error "measure: $count samples between $from and $to, too few for a slope"
+    }
+    set mean_t [expr {$sum_t / $count}]
+    set mean_v [expr {$sum_v / $count}]
+    set numerator 0.0
+    set denominator 0.0
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to} {
+            set numerator [expr {$numerator + ($time - $mean_t) * ($value - $mean_v)}]
+            set denominator [expr {$denominator + ($time - $mean_t) ** 2}]
+        }
+    }
+    return [expr {$numerator / $denominator}]
+}
+
+# Tune figures: the SAR's code at the banks' gates, and Rin*C1 from the first
+# integrator's two slopes under +vstep and -vstep. Everything reads 1000 when
+# the SAR has not finished (its strobe is not held high) or the loop never runs.
+proc ::measure::tune_figures {table vstep target first second} {
+    set times [dict get $table time]
+    set end [lindex $times end]
+    set supply [measure::value_at $times [dict get $table avdd] $end]
+    set finished [expr {[measure::value_at $times [dict get $table clkt33] $end] > 0.5 * $supply
+        && [measure::value_at $times [dict get $table rst33] $end] < 0.5 * $supply}]
+    if {!$finished} {
+        return [dict create trim_code 1000 rc_ns 1000 rc_err_pct 1000]
+    }
+    set x1 [measure::difference [dict get $table x1p] [dict get $table x1n]]
+    set rising [measure::slope $times $x1 {*}$first]
+    set falling [measure::slope $times $x1 {*}$second]
+    if {$rising * $falling >= 0} {
+        error "measure: x1 slopes $rising and $falling V/s do not change sign with the input"
+    }
+    set rc [expr {2.0 * $vstep / abs($falling - $rising)}]
+    return [dict create \
+        trim_code [measure::code_at $table {trim33_2 trim33_1 trim33_0} avdd $end] \
+        rc_ns [expr {1e9 * $rc}] \
+        rc_err_pct [expr {100.0 * ($rc / $target - 1.0)}]]
+}
+
 proc ::measure::print {figures names} {
     foreach name $names {
         puts [format "%s = %.6g" $name [dict get $figures $name]]

@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [lindex $argv 0]}]
-set table [measure::read_table [file join $folder wake.dat] {outp outn vref en dvdd vinref}]
+set table [measure::read_table [file join $folder wake.dat] {outp outn vref en dvdd vinref avdd trim33_2 trim33_1 trim33_0}]
 set times [dict get $table time]
 
 # enable is where the en pin crosses half of DVDD
@@ -20,4 +20,6 @@ if {$enable eq ""} {
 
 set vin [measure::average $times [dict get $table vinref] $enable [lindex $times end]]
 set origin [measure::grid_origin $times [dict get $table outp] [dict get $table vref] $enable]
-measure::print [measure::wake_figures $table $enable $origin $vin] {wake_us pop_pct}
+set figures [measure::wake_figures $table $enable $origin $vin]
+dict set figures trim_code [measure::code_at $table {trim33_2 trim33_1 trim33_0} avdd [lindex $times end]]
+measure::print $figures {wake_us pop_pct trim_code}

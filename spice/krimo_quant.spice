@@ -2,8 +2,8 @@
 
 * th[k] is high when x2 = xp - xn lies above threshold k:
 *   -7u -5u -3u -1u +1u +3u +5u +7u with u = 125 mV
-.subckt krimo_quant xp xn clk33 en33 en33b th0 th1 th2 th3 th4 th5 th6 th7 avdd dvdd vref vss
-xladder vref vss en33 t1 t2 t3 t4 t5 t6 t7 t8 krimo_ladder
+.subckt krimo_quant xp xn clk33 en33 en33b th0 th1 th2 th3 th4 th5 th6 th7 tap4 avdd dvdd vref vss
+xladder vref vss en33 t1 t2 t3 tap4 t5 t6 t7 t8 krimo_ladder
 
 * x2 through its filter, so that the strobes kick it as they kick the taps
 xqin xp xn xqp xqn vss krimo_qin
@@ -12,8 +12,8 @@ xqin xp xn xqp xqn vss krimo_qin
 xcmp0 avdd vss clk33 en33b xqp xqn t1 t8 q0 qb0 krimo_cmp
 xcmp1 avdd vss clk33 en33b xqp xqn t2 t7 q1 qb1 krimo_cmp
 xcmp2 avdd vss clk33 en33b xqp xqn t3 t6 q2 qb2 krimo_cmp
-xcmp3 avdd vss clk33 en33b xqp xqn t4 t5 q3 qb3 krimo_cmp
-xcmp4 avdd vss clk33 en33b xqp xqn t5 t4 q4 qb4 krimo_cmp
+xcmp3 avdd vss clk33 en33b xqp xqn tap4 t5 q3 qb3 krimo_cmp
+xcmp4 avdd vss clk33 en33b xqp xqn t5 tap4 q4 qb4 krimo_cmp
 xcmp5 avdd vss clk33 en33b xqp xqn t6 t3 q5 qb5 krimo_cmp
 xcmp6 avdd vss clk33 en33b xqp xqn t7 t2 q6 qb6 krimo_cmp
 xcmp7 avdd vss clk33 en33b xqp xqn t8 t1 q7 qb7 krimo_cmp
@@ -32,7 +32,7 @@ xdn7 avdd dvdd vss q7 th7 krimo_lsdn
 xwt1 t1 vss cparasitic c=40f
 xwt2 t2 vss cparasitic c=40f
 xwt3 t3 vss cparasitic c=40f
-xwt4 t4 vss cparasitic c=40f
+xwt4 tap4 vss cparasitic c=40f
 xwt5 t5 vss cparasitic c=40f
 xwt6 t6 vss cparasitic c=40f
 xwt7 t7 vss cparasitic c=40f

@@ -100,9 +100,10 @@ proc ideal {args} {
         lappend p_bar [list [expr {$en_fall + 100}] 12000]
     }
 
-    # RC-tune SAR: charges from hold clocks 6, 20 and 34, strobes after them,
-    # dis low from each charge to its decision; trim reaches the code at the
-    # last decision and returns to mid-scale at power-down
+    # RC-tune SAR: charges from hold clocks 6, 20 and 34, strobes after them
+    # with the last one held to power-down, dis low from each charge to its
+    # decision; trim reaches the code at the last decision and returns to
+    # mid-scale at power-down
     set chg {}
     set clk_t {}
     set dis [list [list 0 $hold_start]]
@@ -111,7 +112,8 @@ proc ideal {args} {
         set rise [expr {$hold_start + (6 + 14 * $bit) * $slot}]
         set fall [expr {$rise + $option(charge) * $slot}]
         lappend chg [list $rise $fall]
-        lappend clk_t [list [expr {$fall + $option(strobe) * $slot}] [expr {$fall + ($option(strobe) + 1) * $slot}]]
+        set strobe_end [expr {$bit == 2 ? $en_fall : $fall + ($option(strobe) + 1) * $slot}]
+        lappend clk_t [list [expr {$fall + $option(strobe) * $slot}] $strobe_end]
         lappend dis [list $last $rise]
         set last [expr {$rise + 10 * $slot}]
     }

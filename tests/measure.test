@@ -274,4 +274,57 @@ test code-outside {a time outside the record fails} -body {
     measure::code_at $table {b0} avdd 2e-6
 } -returnCodes error -match glob -result {*outside the record*}
 
+# Tune figures
+
+# A tune record: x1 moves at one rate before 1 us and at another after, with
+# the strobe held high and the reset low at the end unless told otherwise
+proc tune_table {rising falling {clkt 3.3} {rst 0.0} {code {3.3 0 3.3}}} {
+    set times {}
+    set x1p {}
+    for {set k 0} {$k <= 200} {incr k} {
+        set time [expr {$k * 1e-8}]
+        lappend times $time
+        lappend x1p [expr {$time < 1e-6 ? $rising * $time : $rising * 1e-6 + $falling * ($time - 1e-6)}]
+    }
+    set count [llength $times]
+    lassign $code t2 t1 t0
+    return [dict create time $times x1p $x1p x1n [lrepeat $count 0.0] avdd [lrepeat $count 3.3] \
+        rst33 [lrepeat $count $rst] clkt33 [lrepeat $count $clkt] \
+        trim33_2 [lrepeat $count $t2] trim33_1 [lrepeat $count $t1] trim33_0 [lrepeat $count $t0]]
+}
+
+test tune-known {slopes of -0.4 and +0.4 V/us under 0.2 V read 500 ns, code 5} -body {
+    set figures [measure::tune_figures [tune_table -0.4e6 0.4e6] 0.2 500e-9 {0.1e-6 0.9e-6} {1.1e-6 1.9e-6}]
+    list [dict get $figures trim_code] [near [dict get $figures rc_ns] 500 1e-6] [near [dict get $figures rc_err_pct] 0 1e-6]
+} -result {5 1 1}
+
+test tune-short {faster slopes read a short RC and a negative error, either sign of x1} -body {
+    set first [measure::tune_figures [tune_table -0.5e6 0.5e6] 0.2 500e-9 {0.1e-6 0.9e-6} {1.1e-6 1.9e-6}]
+    set second [measure::tune_figures [tune_table 0.5e6 -0.5e6] 0.2 500e-9 {0.1e-6 0.9e-6} {1.1e-6 1.9e-6}]
+    list [near [dict get $first rc_ns] 400 1e-6] [near [dict get $first rc_err_pct] -20 1e-6] \
+        [near [dict get $second rc_ns] 400 1e-6]
+} -result {1 1 1}
+
+test tune-offset {an offset slope on both steps cancels} -body {
+    set figures [measure::tune_figures [tune_table -0.3e6 0.5e6] 0.2 500e-9 {0.1e-6 0.9e-6} {1.1e-6 1.9e-6}]
+    near [dict get $figures rc_ns] 500 1e-6
+} -result 1
+
+test tune-unfinished {a strobe low at the end reads 1000 everywhere} -body {
+    set figures [measure::tune_figures [tune_table -0.4e6 0.4e6 0.0] 0.2 500e-9 {0.1e-6 0.9e-6} {1.1e-6 1.9e-6}]
+    list [dict get $figures trim_code] [dict get $figures rc_ns] [dict get $figures rc_err_pct]
+} -result {1000 1000 1000}
+
+test tune-held-reset {a reset still high at the end reads 1000} -body {
+    dict get [measure::tune_figures [tune_table -0.4e6 0.4e6 3.3 3.3] 0.2 500e-9 {0.1e-6 0.9e-6} {1.1e-6 1.9e-6}] rc_ns
+} -result 1000
+
+test tune-same-sign {slopes that keep their sign fail} -body {
+    measure::tune_figures [tune_table 0.8e6 0.4e6] 0.2 500e-9 {0.1e-6 0.9e-6} {1.1e-6 1.9e-6}
+} -returnCodes error -match glob -result {*do not change sign*}
+
+test slope-few {a window with too few samples fails} -body {
+    measure::slope {0 1e-6 2e-6 3e-6} {0 1 2 3} 1.1e-6 1.9e-6
+} -returnCodes error -match glob -result {*too few*}
+
 cleanupTests

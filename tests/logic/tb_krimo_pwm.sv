@@ -58,6 +58,8 @@ module tb_krimo_pwm;
     int target = 5;
     int trim_model = 4;
     int tune_bit = 2;
+    bit tuned = 0;
+    bit tuned_before = 0;
 
     function automatic int ones(logic [7:0] bits);
         int count = 0;
@@ -68,6 +70,8 @@ module tb_krimo_pwm;
     always @(negedge en) begin
         phase = Down;
         trim_model = 4;
+        tuned = 0;
+        tuned_before = 0;
     end
 
     // position in the SAR schedule of hold clock h, or -1 outside it
@@ -78,9 +82,11 @@ module tb_krimo_pwm;
     endfunction
 
     always @(posedge clk) begin
+        tuned_before = tuned;
         if (!en) begin
             phase = Down;
             trim_model = 4;
+            tuned = 0;
         end else begin
             case (phase)
                 Down: phase = Sync;
@@ -88,6 +94,7 @@ module tb_krimo_pwm;
                     phase = Hold;
                     hold_edges = 0;
                     trim_model = 4;
+                    tuned = 0;
                 end
                 Hold: begin
                     if (tune_step(hold_edges) == StepClocks - 1) begin
@@ -95,6 +102,7 @@ module tb_krimo_pwm;
                         if (tune) trim_model |= 1 << tune_bit;
                         else      trim_model &= ~(1 << tune_bit);
                         if (tune_bit > 0) trim_model |= 1 << (tune_bit - 1);
+                        else              tuned = 1;
                     end
                     if (hold_edges + 1 == TuneStart) trim_model = 4;
                     hold_edges++;
@@ -149,7 +157,7 @@ module tb_krimo_pwm;
         step = tune_step(hold_edges);
         compare("chg", chg, step >= ChargeFirst && step < CompareStep);
         compare("dis", dis, !(step >= ChargeFirst));
-        compare("clk_t", clk_t, half ? step == CompareStep : step == CompareStep + 1);
+        compare("clk_t", clk_t, half ? step == CompareStep || tuned : step == CompareStep + 1 || tuned_before);
         checks++;
         if (trim !== 3'(trim_model)) fail($sformatf("trim is %b, expected %0d (phase %s, hold clock %0d)",
                                                     trim, trim_model, phase.name(), hold_edges));
