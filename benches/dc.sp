@@ -29,7 +29,7 @@ cloadn outn 0 1p
 .control
 save v(xdut.rst33) v(xdut.trim33_2) v(xdut.trim33_1) v(xdut.trim33_0) v(outp) v(outn) v(vref) v(avdd) v(dvdd) v(vinref) i(vavdd) i(vdvdd) i(vvref)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-tran 1n 16u 0 2n
+tran 1n 16u 0 4n
 let power = -(v(avdd)*i(vavdd) + v(dvdd)*i(vdvdd) + v(vref)*i(vvref))
 set wr_singlescale
 set wr_vecnames

@@ -5,11 +5,12 @@ vdvdd dvdd 0 {dvdd}
 vvref vref 0 {vref}
 vground vground 0 1.25
 
-* logic outputs: pwm high 20 to 120 ns, its complement opposite
-vpwm pwm_source 0 pwl(0 0 20n 0 20.2n {dvdd} 120n {dvdd} 120.2n 0)
-vpwmb pwmb_source 0 pwl(0 {dvdd} 20n {dvdd} 20.2n 0 120n 0 120.2n {dvdd})
-xbuf_p pwm pwm_source dvdd vss sg13g2_buf_1
-xbuf_n pwmb pwmb_source dvdd vss sg13g2_buf_1
+* logic outputs: pwm high 20 to 120 ns, its complement opposite, each through the
+* kit inverter that drives it in the logic, from its inverse
+vpwm pwm_source 0 pwl(0 {dvdd} 20n {dvdd} 20.2n 0 120n 0 120.2n {dvdd})
+vpwmb pwmb_source 0 pwl(0 0 20n 0 20.2n {dvdd} 120n {dvdd} 120.2n 0)
+xinv_p pwm pwm_source dvdd vss sg13g2_inv_1
+xinv_n pwmb pwmb_source dvdd vss sg13g2_inv_1
 
 * lsref and drv as in the macro
 xref_p dvdd vref vss pwm shifted krimo_lsref
@@ -37,10 +38,10 @@ let half_dvdd = dvdd_level/2
 let half_vref = vref_level/2
 
 * logic to out, both edges
-meas tran rise trig v(pwm_source) val=half_dvdd rise=1 targ v(out) val=half_vref rise=1
-meas tran fall trig v(pwm_source) val=half_dvdd fall=1 targ v(out) val=half_vref fall=1
-meas tran rise_b trig v(pwmb_source) val=half_dvdd rise=1 targ v(outb) val=half_vref rise=1
-meas tran fall_b trig v(pwmb_source) val=half_dvdd fall=1 targ v(outb) val=half_vref fall=1
+meas tran rise trig v(pwm_source) val=half_dvdd fall=1 targ v(out) val=half_vref rise=1
+meas tran fall trig v(pwm_source) val=half_dvdd rise=1 targ v(out) val=half_vref fall=1
+meas tran rise_b trig v(pwmb_source) val=half_dvdd fall=1 targ v(outb) val=half_vref rise=1
+meas tran fall_b trig v(pwmb_source) val=half_dvdd rise=1 targ v(outb) val=half_vref fall=1
 let chain_rise_ns = rise*1e9
 let chain_fall_ns = fall*1e9
 let chain_skew_ns = (rise - fall)*1e9

@@ -29,7 +29,7 @@ cloadn outn 0 1p
 
 .control
 save v(outp) v(outn) v(vref) v(en) v(dvdd) v(vinref) v(avdd) v(xdut.trim33_2) v(xdut.trim33_1) v(xdut.trim33_0)
-tran 1n 26u 0 2n
+tran 1n 26u 0 4n
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(outp) v(outn) v(vref) v(en) v(dvdd) v(vinref)

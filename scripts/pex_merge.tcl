@@ -6,8 +6,8 @@
 # Fingers that share gate, bulk, model, length and finger width and join the
 # same two diffusion nets become one transistor with ng fingers, the summed
 # width and the summed junction areas and perimeters, as the schematic gives
-# it. Transistors with drain, gate and source on one net are dummies and are
-# left out. A coupling capacitor under 1 fF goes to ground at both of its nets,
+# it. Transistors with drain, gate and source on one net, and resistors and
+# MIM capacitors with both ends on one net, are dummies and are left out. A coupling capacitor under 1 fF goes to ground at both of its nets,
 # and each net keeps one capacitor to ground, so every net keeps its load.
 # Devices other than transistors pass unchanged.
 
@@ -131,6 +131,12 @@ proc ::pex::merge {text} {
 
         set device [pex::transistor $line]
         if {$device eq ""} {
+            set words [regexp -all -inline {\S+} $line]
+            if {[string match -nocase x* [lindex $words 0]] && [llength $words] >= 4
+                && [lindex $words 1] eq [lindex $words 2]
+                && [lsearch -regexp [lrange $words 3 4] {^(rppd|rhigh|rsil|cap_cmim)$}] >= 0} {
+                continue
+            }
             lappend output [list line $line]
             continue
         }

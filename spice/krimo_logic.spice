@@ -29,23 +29,40 @@ acore [d_tune d_th7 d_th6 d_th5 d_th4 d_th3 d_th2 d_th1 d_th0 d_en d_clk]
 + [d_trim2 d_trim1 d_trim0 d_chg d_dis d_clk_t d_en_a d_rst d_clk_q d_pwm_nb d_pwm_pb d_pwm_n d_pwm_p] logic_core
 
 * output stage
-* The internal swing is DVDD, so the kit buffers leak nothing at any corner.
+* Each output leaves through a kit inverter driven from its complement, as a
+* flop's inverted output would drive it: two transistors where a buffer has four,
+* for the whole-macro run time. The internal swing is DVDD, so the inverters leak
+* nothing at any corner.
+.model logic_not d_inverter rise_delay=1p fall_delay=1p input_load=1f
+anot_trim0 d_trim0 n_trim0 logic_not
+anot_trim1 d_trim1 n_trim1 logic_not
+anot_trim2 d_trim2 n_trim2 logic_not
+anot_chg d_chg n_chg logic_not
+anot_dis d_dis n_dis logic_not
+anot_clk_t d_clk_t n_clk_t logic_not
+anot_en_a d_en_a n_en_a logic_not
+anot_rst d_rst n_rst logic_not
+anot_clk_q d_clk_q n_clk_q logic_not
+anot_pwm_p d_pwm_p n_pwm_p logic_not
+anot_pwm_n d_pwm_n n_pwm_n logic_not
+anot_pwm_pb d_pwm_pb n_pwm_pb logic_not
+anot_pwm_nb d_pwm_nb n_pwm_nb logic_not
 .model logic_out dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2}
 + input_load=1f t_rise=100p t_fall=100p
-aout [d_trim0 d_trim1 d_trim2 d_chg d_dis d_clk_t d_en_a d_rst d_clk_q d_pwm_p d_pwm_n d_pwm_pb d_pwm_nb]
+aout [n_trim0 n_trim1 n_trim2 n_chg n_dis n_clk_t n_en_a n_rst n_clk_q n_pwm_p n_pwm_n n_pwm_pb n_pwm_nb]
 + [i_trim0 i_trim1 i_trim2 i_chg i_dis i_clk_t i_en_a i_rst i_clk_q i_pwm_p i_pwm_n i_pwm_pb i_pwm_nb] logic_out
-xtrim0 trim0 i_trim0 dvdd vss sg13g2_buf_1
-xtrim1 trim1 i_trim1 dvdd vss sg13g2_buf_1
-xtrim2 trim2 i_trim2 dvdd vss sg13g2_buf_1
-xchg chg i_chg dvdd vss sg13g2_buf_1
-xdis dis i_dis dvdd vss sg13g2_buf_1
-xclk_t clk_t i_clk_t dvdd vss sg13g2_buf_1
-xen_a en_a i_en_a dvdd vss sg13g2_buf_1
-xrst rst i_rst dvdd vss sg13g2_buf_1
-xclk_q clk_q i_clk_q dvdd vss sg13g2_buf_1
-xpwm_p pwm_p i_pwm_p dvdd vss sg13g2_buf_1
-xpwm_n pwm_n i_pwm_n dvdd vss sg13g2_buf_1
-xpwm_pb pwm_pb i_pwm_pb dvdd vss sg13g2_buf_1
-xpwm_nb pwm_nb i_pwm_nb dvdd vss sg13g2_buf_1
+xtrim0 trim0 i_trim0 dvdd vss sg13g2_inv_1
+xtrim1 trim1 i_trim1 dvdd vss sg13g2_inv_1
+xtrim2 trim2 i_trim2 dvdd vss sg13g2_inv_1
+xchg chg i_chg dvdd vss sg13g2_inv_1
+xdis dis i_dis dvdd vss sg13g2_inv_1
+xclk_t clk_t i_clk_t dvdd vss sg13g2_inv_1
+xen_a en_a i_en_a dvdd vss sg13g2_inv_1
+xrst rst i_rst dvdd vss sg13g2_inv_1
+xclk_q clk_q i_clk_q dvdd vss sg13g2_inv_1
+xpwm_p pwm_p i_pwm_p dvdd vss sg13g2_inv_1
+xpwm_n pwm_n i_pwm_n dvdd vss sg13g2_inv_1
+xpwm_pb pwm_pb i_pwm_pb dvdd vss sg13g2_inv_1
+xpwm_nb pwm_nb i_pwm_nb dvdd vss sg13g2_inv_1
 
 .ends krimo_logic

@@ -41,6 +41,11 @@ test fold-passives {resistors and continuation lines pass unchanged} -body {
     device [pex::merge [read_case pex_fingers.spice]] X5
 } -result {X5 a b vss rppd l=9.37u  w=1u}
 
+test passive-dummies {a MIM capacitor or resistor with both ends on one net is left out, others stay} -body {
+    set merged [pex::merge [read_case pex_fingers.spice]]
+    list [device $merged X6] [device $merged X7] [device $merged X8]
+} -result {{} {} {X8 a vss cap_cmim l=34.45u w=34.45u}}
+
 test wiring-capacitors {a small coupling goes to ground on both nets, a large one stays, one to ground a net} -body {
     set merged [pex::merge [read_case pex_fingers.spice]]
     list [device $merged Cg1] [device $merged Cg2] [device $merged Cg3] [device $merged C4] \
