@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed twice before design work: once against the
 specification as a whole (R1 to R10), and once more by reading the plan and
-the specification for sequencing and timing faults (S1 to S5). Each row below
-is a failing case that held for the plan, with the fix and the test or run
-that covers it. A covering run that is not built yet is listed in
+the specification for sequencing and timing faults (S1 to S5). It was reviewed
+again at the first whole-macro landing, with the transistor netlists, the dc
+waveforms and a behavioural model of the loop at hand (L1 to L12). Each row
+below is a failing case that held for the plan, with the fix and the test or
+run that covers it. A covering run that is not built yet is listed in
 ``signoff/pending``.
 
 .. list-table::
@@ -35,10 +37,11 @@ that covers it. A covering run that is not built yet is listed in
    * - R3
      - RC spread of ×0.83 to ×1.24 takes SNDR to 82 dB or overloads the loop.
      - high
-     - 3-bit C1 and C2 banks trimmed by a replica SAR during the hold; Rg is
-       in the first cut. The banks are held at mid-scale until the replica
-       exists.
-     - model bench at four corners and a tune bench (not built yet, pending).
+     - 3-bit C1 and C2 banks trimmed by a replica SAR during the hold
+       (krimo_rctune, krimo_cmpt, the SAR in krimo_pwm).
+     - tune bench at every corner and over 8 mismatch samples (rows
+       ``tune_residual`` and ``tune_residual_mismatch``); model bench at four
+       corners (pending).
    * - R4
      - Real offsets above about 0.25 mV make the idle loop toggle in ±1 pairs,
        so the 1 % wake criterion may never settle.
@@ -88,11 +91,11 @@ that covers it. A covering run that is not built yet is listed in
      - The RC-tune SAR would decide its top bit 0.75 µs after enable, before
        VCM from the bias has settled, and lock a wrong code.
      - high
-     - The SAR starts 48 clocks after enable and the hold grows to
-       104 clocks; the bias bench times VCM settling with the reference
-       current. The SAR is not built yet.
-     - bias bench (``start_us`` includes VCM); wake bench trim check
-       (pending with the replica).
+     - First fix: the SAR after VCM and a 104-clock hold. Replaced by L3: the
+       tune comparator samples the replica against a ladder tap, and neither
+       needs the bias or VCM, so the SAR runs from clock 2 of a 48-clock
+       hold.
+     - tune bench; dc and wake benches print the trim code.
    * - S2
      - With en tied high at power-on the logic is never cleared, and the
        simulator's zero start hides it.
@@ -120,7 +123,87 @@ that covers it. A covering run that is not built yet is listed in
      - The tuning comparator had no block, and its only clock is off during
        the hold, so the SAR would end at code 0 or 7.
      - high
-     - krimo_rctune gets its own comparator with supply, VCM, clock and
-       decision ports, clocked by a logic output at the 12th clock of chg.
-       Not built yet.
-     - pending (``rctune``).
+     - krimo_cmpt, a sampled StrongARM of its own, clocked by the logic's
+       clk_t half a clock after each charge ends.
+     - cosim bench (``chg_err_clocks``, ``clkt_err_clocks``,
+       ``dis_err_clocks``, ``trim_code``); RTL bench for all eight codes;
+       tune bench.
+   * - L1
+     - The resonator Rg feeds x2/Rg into C1 at DC, so 16 to 52 % of
+       16-period windows read one code off over RC ×0.82 to ×1.24.
+     - high
+     - No resonator: Rg is gone from int1 and the top level.
+     - ``make loop`` (window share with and without Rg); dc bench at every
+       corner and sign.
+   * - L2
+     - The planned SQNR was 6 dB too high; the code overloads at ±4 and SNDR
+       falls to 81.6 dB at RC ×1.24.
+     - high
+     - No resonator, operating point at nominal RC, trim within ±5 %.
+     - ``make loop`` (SNDR against RC); ``tune_residual`` rows; model
+       ``sndr`` row (pending).
+   * - L3
+     - A SAR from clock 48 and a 104-clock hold start the loop 7.8 µs after
+       power-on, so the 8 µs window holds the start-up.
+     - high
+     - SAR from clock 2, 48-clock hold; the tune comparator needs no bias.
+     - dc bench prints ``start_us`` at every corner.
+   * - L4
+     - The trim bits at 1.2 V cannot turn on the thick-oxide bank switches at
+       the 1.25 V virtual grounds.
+     - high
+     - Three lsup take trim to AVDD.
+     - dc and wake benches print ``trim_code`` read at the bank gates.
+   * - L5
+     - The bias start-up needs an edge on en33; a slow AVDD ramp or a dip
+       with en high leaves no kick.
+     - medium
+     - A static start-up that injects current whenever the core is off.
+     - bias bench with a 100 µs AVDD ramp and a 2 µs dip to 1.0 V, en high
+       (``bias_start``).
+   * - L6
+     - Two of twelve offset samples stop with 'timestep too small'.
+     - medium
+     - Found at its cause: the Newton solve fails at a comparator strobe on
+       nodes that hold no charge; every node now carries a small shunt
+       capacitance (design notes).
+     - ``offset`` row, all 12 samples.
+   * - L7
+     - One 16 µs transient took 7.3 minutes and CI 61 minutes.
+     - medium
+     - Profiled (design notes); fewer transistors, a longer step limit, the
+       extraction folded back into multi-finger devices.
+     - CI prints its time; the README records one 16 µs transient.
+   * - L8
+     - No design makes every 16-period window exact; 15 to 25 % of positions
+       read 1.92 % off with a 0.05 % static error.
+     - high
+     - The literal ``dc`` row is reported as it comes; ``transfer_pct``
+       judges the main function.
+     - dc bench at every corner; ``make loop`` window shares.
+   * - L9
+     - With en tied high and a 100 µs AVDD ramp the SAR runs on a dead AVDD
+       and keeps code 000 or 111.
+     - high
+     - krimo_por holds en_q low until AVDD is valid too, and after a dip of
+       either supply.
+     - por bench AVDD ramps and dips; ``make dc-ramp`` (trim code and
+       ``err_pct`` after the ramp).
+   * - L10
+     - Below nominal RC an offset is released in 1, -2, 2, -1 groups, and a
+       window holding two unpaired codes reads 3.85 %.
+     - medium
+     - Operating point at nominal RC; the pop claim below 2 % is withdrawn.
+     - ``wake_pop_mismatch`` row; ``make wake-mismatch`` per sample.
+   * - L11
+     - The 80-clock hold left 3.4 periods before the window; the loop needs
+       4.4 to 12.
+     - high
+     - 48-clock hold, so the loop runs at least five periods before 8 µs.
+     - dc bench prints ``start_us`` at every corner.
+   * - L12
+     - A 15 mV tune comparator adds 4.9 to 6.8 % to the trim at 3σ.
+     - medium
+     - krimo_cmpt samples its inputs before it fires, with offset σ well
+       under 5 mV.
+     - cmpt bench over 8 samples; ``tune_residual_mismatch`` row.

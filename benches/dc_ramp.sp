@@ -1,0 +1,37 @@
+Krimo whole macro: DC transfer after a 100 us AVDD ramp with en tied high
+
+.include ../spice/krimo.spice
+.param vin=1.0 vcm_in=1.25
+
+* DVDD, VREF and en are up within 1 us; AVDD takes 100 us
+vavdd avdd 0 PWL(0 0 100u {vdd})
+vdvdd dvdd 0 PWL(0 0 1u {dvdd})
+vvref vref 0 PWL(0 0 1u {vref})
+ven ens 0 PWL(0 0 1u {dvdd})
+ren ens en 100
+
+vclk clks 0 PULSE(0 {dvdd} 20n 1n 1n 30.25n 62.5n)
+rclk clks clk 50
+
+vinp inps 0 {vcm_in + vin/2}
+rinp inps inp 10
+vinn inns 0 {vcm_in - vin/2}
+rinn inns inn 10
+vvin vinref 0 {vin}
+rvin vinref 0 1meg
+
+xdut inp inn outp outn en clk avdd dvdd vref 0 krimo
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+.control
+save v(xdut.rst33) v(xdut.trim33_2) v(xdut.trim33_1) v(xdut.trim33_0) v(outp) v(outn) v(vref) v(avdd)
++ v(dvdd) v(vinref) i(vavdd) i(vdvdd) i(vvref) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+tran 1n 114u 0 4n
+let power = -(v(avdd)*i(vavdd) + v(dvdd)*i(vdvdd) + v(vref)*i(vvref))
+set wr_singlescale
+set wr_vecnames
+wrdata dc.dat v(outp) v(outn) v(vref) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) power v(vinref)
++ v(xdut.rst33) v(avdd) v(xdut.trim33_2) v(xdut.trim33_1) v(xdut.trim33_0)
+.endc
+.end
