@@ -2,6 +2,10 @@ krimo tune: the SAR's code, then the first integrator's own Rin*C1 at that code
 
 .include ../spice/krimo_logic.spice
 
+* The tune comparator's decision stopped one run at slow_cold with 'timestep too small' at the
+* configuration's reltol of 1e-3; this short bench runs at 1e-4.
+.option reltol=1e-4
+
 vss vss 0 0
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}

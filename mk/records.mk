@@ -1,10 +1,18 @@
 # Recorded runs too long for CI; their results go into doc/design_notes.md
 
-.PHONY: crossed wake-mismatch dc-ramp
+.PHONY: crossed wake-mismatch dc-ramp FORCE
 
-# each block's shortest bench at the crossings of the specification's ranges
-crossed: all
-	tclsh scripts/crossed.tcl
+# each block's shortest bench at the crossings of the specification's ranges,
+# a bench to a job: make -j6 crossed
+CROSSED_BENCHES := bias por ota1 ota2 noise cmp cmpt rctune ladder levels drv cosim tune
+
+crossed: $(CROSSED_BENCHES:%=build/crossed/%.md)
+	{ echo "| bench | corner | figures |"; echo "|---|---|---|"; cat $^; } > build/crossed/crossed.md
+	@echo "crossed corners: build/crossed/crossed.md"
+	@! grep -q "run failed" build/crossed/crossed.md || { echo "crossed: some runs failed" >&2; exit 1; }
+
+build/crossed/%.md: FORCE | all
+	tclsh scripts/crossed.tcl $*
 
 # the wake bench over 8 mismatch samples at tt, a row per sample
 wake-mismatch: all
