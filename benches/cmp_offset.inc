@@ -1,17 +1,17 @@
 * Thresholds of th4 (t5 - t4) and th7 (t8 - t1) in x2 = v(x2p) - v(x2n), each after a low and after a high
 * decision: offset_inner_mv, offset_outer_mv, hysteresis_inner_mv, hysteresis_outer_mv
 .control
-save v(th4) v(th7) v(xquant.t1) v(xquant.t4) v(xquant.t5) v(xquant.t8) v(dvdd)
+save v(th4) v(th7) v(xquant.t1) v(tap4) v(xquant.t5) v(xquant.t8) v(dvdd)
 
 * taps with the ladder enabled, just before strobe 2
 alterparam prior = 0
 reset
-tran 0.1n 450n 0 0.5n
-meas tran t1_now find v(xquant.t1) at=445n
-meas tran t4_now find v(xquant.t4) at=445n
-meas tran t5_now find v(xquant.t5) at=445n
-meas tran t8_now find v(xquant.t8) at=445n
-meas tran dvdd_now find v(dvdd) at=445n
+tran 0.1n 1450n 0 0.5n
+meas tran t1_now find v(xquant.t1) at=1445n
+meas tran t4_now find v(tap4) at=1445n
+meas tran t5_now find v(xquant.t5) at=1445n
+meas tran t8_now find v(xquant.t8) at=1445n
+meas tran dvdd_now find v(dvdd) at=1445n
 let taps_inner = t5_now - t4_now
 let taps_outer = t8_now - t1_now
 set inner_text = "$&taps_inner"
@@ -39,8 +39,8 @@ foreach output th4 th7
       let half = middle/2
       alter vhalf_p dc = $&half
       alter vhalf_n dc = $&half
-      tran 0.1n 510n 0 0.5n
-      meas tran q_now find v($output) at=505n
+      tran 0.1n 1510n 0 0.5n
+      meas tran q_now find v($output) at=1505n
       let decided_high = q_now gt const.half_dvdd
       set decided_text = "$&decided_high"
       setplot const

@@ -21,7 +21,10 @@ renb enb_source en33b 1k
 rclk clk_source clk33 1k
 
 * tune tap with its wiring and the two idle flash comparators that share it
-xladder vref vss en33 t1 t2 t3 t4 t5 t6 t7 t8 krimo_ladder
+* The ladder is on from the start: its taps take about 1 us to settle, as they do in
+* the macro before the SAR's first decision.
+vladder_en ladder_en 0 {vdd}
+xladder vref vss ladder_en t1 t2 t3 t4 t5 t6 t7 t8 krimo_ladder
 xflash3 avdd vss vss en33b cm cm t4 t5 flash3_q flash3_qb krimo_cmp
 xflash4 avdd vss vss en33b cm cm t5 t4 flash4_q flash4_qb krimo_cmp
 xwt4 t4 vss cparasitic c=40f

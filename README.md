@@ -14,11 +14,14 @@ lower loop order and fewer levels.
                  ▼                                   ▼
             ┌─────────┐ x1 ── R12 ──────────► ┌─────────┐ x2  ┌──────────┐ th[7:0] ┌───────┐
             │  int1   │                       │  int2   ├────►│  quant   ├──lsdn──►│  pwm  │
-            │ ota1,C1 │◄──────── Rg ──────────┤ ota2,C2 │     │ ladder,  │◄─lsup───┤ 16 MHz│
-            └────▲────┘                       └────▲────┘     │ cmp x 8  │  clk_q  └───┬───┘
-                 │ 2Rfb1 x 4                       │ 2Rfb2 x 4└──────────┘             │ lsref
-                 └──────────── outp, outn, outp_b, outn_b ◄──────── drv (VREF) ◄──────┘
- bias: beta multiplier, ib1, ib2, vcm = vref/2          por: en held low until DVDD is valid
+            │ ota1,C1 │                       │ ota2,C2 │     │ ladder,  │◄─lsup───┤ 16 MHz│
+            └────▲────┘                       └────▲────┘     │ cmp x 8  │  clk_q  │  SAR  │
+                 │ 2Rfb1 x 4        trim33[2:0]    │ 2Rfb2 x 4└────┬─────┘         └───┬───┘
+                 └──────────── outp, outn, outp_b, outn_b ◄── drv (VREF) ◄─ lsref ◄──┤
+ rctune: replica Rrep·Crep from VREF ──► cmpt ◄── tap 4        tune ──lsdn──►        │
+         chg33, dis33, clkt33, trim33 ◄──────────────────────── lsup ◄──────────────┘
+ bias: beta multiplier with static start-up, ib1, ib2, vcm = vref/2
+ por: en held low until DVDD and AVDD are valid, and after a dip of either
 ```
 
 In each 500 ns period the quantizer gives a code q from -4 to +4, and in the next
@@ -28,51 +31,59 @@ set by the ratio of the feedback legs to Rin. The complements outp_b and outn_b 
 the other end of each virtual ground, so the common-mode current into the
 integrators stays constant while the outputs switch.
 
+After enable the logic holds the integrators in reset for 48 clocks. During the
+hold a three-bit SAR trims C1 and C2: it charges a replica of Rin·C1 from VREF for
+eight clocks and lets a comparator of its own judge it against a ladder tap, so
+the loop runs at its nominal RC at every corner. The first integrator is drawn in
+Magic, and every bench that holds it simulates its extracted netlist.
+
 ## Results
 
-Figures from the `signoff run signoff/krimo.toml` of 2026-12-20 over the whole configuration
-(schematic netlists, four locked corners, fixed-seed mismatch where a row asks for
-it). Every figure is from the schematic; none is from the model or an extracted
-layout yet.
+Figures from the `signoff run signoff/krimo.toml` of 2026-12-20 on this revision
+(four locked corners, fixed-seed mismatch where a row asks for it). The first
+integrator is simulated from its extracted layout (Magic's extraction with its
+fingers folded back into multi-finger transistors), every other block from its
+schematic, and nothing yet from the model.
 
-| row | limit | worst figure | where | status |
-|---|---|---|---|---|
-| function_typical: DC transfer at tt (dc.transfer_pct) | ≤ 1 % FS | 0.081 % FS | tt, vin = -1 V | met |
-| function: DC transfer at every corner (dc.transfer_pct) | ≤ 1 % FS | 0.588 % FS | fast_hot, vin = -1 V | met |
-| dc: 16-period window average (dc.err_pct) | ≤ 1 % FS | 2.48 % FS | fast_hot, vin = 1 V | missed, pending |
-| power (dc.power_mw) | ≤ 10 mW | 4.57 mW | tt | met |
-| noise, 20 Hz to 20 kHz, .noise estimate on int1 (noise.in_uvrms) | ≤ 15 µVrms | 10.9 µVrms | slow_hot | met |
-| ota1_ugb (ota1.ugb_mhz) | ≥ 30 MHz | 45.6 MHz | slow_hot | met |
-| ota1_pm (ota1.pm_deg) | ≥ 55° | 81.1° | fast_hot | met |
-| ota1_cm_pm (ota1.cm_pm_deg) | ≥ 45° | 51.7° | fast_hot | met |
-| ota2_pm (ota2.pm_deg) | ≥ 55° | 75.9° | fast_hot | met |
-| ota2_cm_pm (ota2.cm_pm_deg) | ≥ 45° | 59.5° | fast_hot | met |
-| bias_start (bias.start_us) | ≤ 3 µs | 1.58 µs | slow_hot | met |
-| wake_time (wake.wake_us) | ≤ 20 µs | 13.08 µs | slow_hot | met |
-| wake_pop (wake.pop_pct) | ≤ 2 % FS | 5e-12 % FS | slow_hot | met |
-| wake_pop_mismatch, 8 samples (wake.pop_pct) | ≤ 2 % FS | 1.93 % FS | tt, sample 6 | met |
-| pd_current (pd.i_ua) | ≤ 2 µA | 0.49 µA | fast_hot | met |
-| logic_bench (logic.failures) | 0 | 0 | RTL | met |
-| logic_reset (logic.reset_unknowns) | 0 | 0 | RTL | met |
-| sndr, dr_a (model) | ≥ 85 dB, ≥ 100 dB | | | model not built, pending |
-| model_match (match.dc_pct) | ≤ 0.5 % FS | | | not built, pending |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0 ns | | | flow not built, pending |
-| offset, stretch (dc.offset_mv, 3σ of 12 samples) | ±6 mV | 10 samples from -1.14 to 1.25 mV | tt | not measured: 2 samples stop with a time step too small |
+| row | limit | worst figure | where | netlist | status |
+|---|---|---|---|---|---|
+| function_typical: DC transfer at tt (dc.transfer_pct) | ≤ 1 % FS | 0.031 % FS | tt, vin = +1 V | int1 extracted | met |
+| function: DC transfer at every corner | ≤ 1 % FS | 0.065 % FS | fast_hot, vin = -1 V | int1 extracted | met |
+| dc: bare 16-period window average (dc.err_pct) | ≤ 1 % FS | 1.98 % FS | fast_hot, vin = -1 V (1.02 % at slow_hot ±1 V) | int1 extracted | missed, pending |
+| power (dc.power_mw) | ≤ 10 mW | 4.59 mW | tt | int1 extracted | met |
+| noise, 20 Hz to 20 kHz, .noise estimate on int1 (noise.in_uvrms) | ≤ 15 µVrms | 10.84 µVrms | slow_hot | extracted | met |
+| ota1_ugb (ota1.ugb_mhz) | ≥ 30 MHz | 43.4 MHz | slow_hot | extracted | met |
+| ota1_pm | ≥ 55° | 76.6° | fast_hot | extracted | met |
+| ota1_cm_pm | ≥ 45° | 47.8° | fast_hot | extracted | met |
+| ota2_pm | ≥ 55° | 78.5° | fast_hot | schematic | met |
+| ota2_cm_pm | ≥ 45° | 56.6° | fast_hot | schematic | met |
+| bias_start (enable step, 1 µs and 100 µs AVDD ramps, AVDD dip) | ≤ 3 µs | 1.67 µs | slow_hot | schematic | met |
+| wake_time | ≤ 20 µs | 11.09 µs | slow_hot | int1 extracted | met |
+| wake_pop | ≤ 2 % FS | 9e-6 % FS | slow_cold | int1 extracted | met |
+| wake_pop_mismatch, 8 samples | ≤ 2 % FS | 1.93 % FS | tt, sample 2 | int1 extracted | met |
+| pd_current | ≤ 2 µA | 0.62 µA | fast_hot | int1 extracted | met |
+| logic_bench, logic_reset | 0 | 0 | RTL | | met |
+| tune_residual (project row: int1's Rin·C1 after the SAR) | ±5 % | +4.6 % | slow_cold | extracted | met |
+| tune_residual_mismatch, 8 samples | ±5 % | +2.2 % | tt, sample 3 | extracted | met |
+| offset, stretch (dc.offset_mv, 3σ of 12 samples) | ±6 mV | -2.33 to +2.56 mV | tt | int1 extracted | met |
+| sndr, dr_a (model), model_match | ≥ 85 dB, ≥ 100 dB, ≤ 0.5 % | | | | not built, pending |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0 ns | | | | not built, pending |
 
-The figures at the other corners, the pending list and the reasons are in
-`signoff/pending` and `doc/design_notes.md`. At ±1 V the window average and the
-corrected transfer differ as the window identity predicts (0.91 % against 0.08 % at
-tt). In power-down the input draws 0.002 µA and VREF 0.09 µA at fast_hot (pd bench).
+`signoff run signoff/krimo_int1.toml` ends SIGNOFF PASS: no DRC violation in the
+kit's KLayout deck, LVS matched, 2998 fF of wiring, ota1_ugb 44.8 MHz at slow_hot
+on Magic's own extraction, and the planted layout fault caught. The block is 228 µm
+by 704.8 µm. The trim codes are 4 at tt, 2 at slow_cold, 1 at slow_hot and 7 at
+fast_hot, and the loop starts 4.2 to 4.8 µs after power-on (dc bench).
 
-The first integrator is drawn (`layout/krimo_int1.tcl`), and
-`signoff run signoff/krimo_int1.toml` passes on it: no DRC violation in the
-kit's deck, LVS matched, 2998 fF of wiring, and ota1_ugb 44.8 MHz at slow_hot on
-the extracted block against the 30 MHz bar. The block is 228 µm by 704.8 µm.
-The whole-macro rows above still simulate its schematic.
+The bare window average misses at two corners because one code in a 16-period
+window is 1.92 % of full scale, and which window the bench sees decides whether
+it reads 0 or up to about 2 %; `doc/design_notes.md` has the analysis. The
+figures at each corner, the pending list and the reasons are in `signoff/pending`
+and `doc/design_notes.md`.
 
-One 16 µs whole-macro transient (dc bench, tt) takes 7.3 minutes of one core, and a
-26 µs wake run 10 minutes, against a plan of 1.5 minutes; the whole signoff run took
-43 minutes on 8 cores, and the whole of `.ci/run` in a clean clone 61 minutes.
+One 16 µs whole-macro transient (dc bench, tt) takes 3.4 minutes of one core
+against a plan of 3, and the whole signoff run of `signoff/krimo.toml` took 21
+minutes on 8 cores.
 
 ## Using it
 
@@ -92,6 +103,9 @@ list.
 | `make gds` | draws the first integrator in Magic into `build/gds/krimo_int1.gds` (part of `make all`) |
 | `make png` | the layout picture in `doc/krimo_int1_layout.png` |
 | `make loop` | the behavioural loop's design sweep (SNDR against RC, window shares at DC), about 4 minutes, into `build/loop/loop.md` |
+| `make -j6 crossed` | each block's shortest bench at the crossed corners of `corners/crossed.toml`, into `build/crossed/crossed.md` |
+| `make wake-mismatch` | the wake bench over 8 mismatch samples at tt, a row per sample |
+| `make dc-ramp` | the dc bench after a 100 µs AVDD ramp with en tied high |
 
 `.ci/run` runs `make test` and then `signoff run` on every configuration in
 `signoff/`, and prints the pending list and its own time.
@@ -105,7 +119,8 @@ list.
 | `layout/` | the first integrator's Magic script and its GDS and picture helpers |
 | `rtl/` | the code-to-PWM logic in SystemVerilog |
 | `benches/` | ngspice testbenches |
-| `scripts/` | Tcl: netlisting and measurements |
+| `scripts/` | Tcl: netlisting, measurements, the behavioural loop, extraction folding |
+| `corners/` | the crossed corners, run outside CI |
 | `tests/` | tcltest files, the RTL testbenches, test inputs and planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes and the design review |

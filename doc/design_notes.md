@@ -180,7 +180,8 @@ charge term with the nominal Rin·C1 and reads 0.588 %. Computed from the same
 run's table with the corner's own values (Rin 18.3 kΩ, C1 22.5 pF) it is
 0.046 %, so most of what is left is the estimator's nominal RC, and the loop's
 own DC transfer is fine. The RC tune, which trims C1 and C2 back to nominal RC,
-is the cure for both; until it exists the dc row stays open at fast_hot.
+is the cure for both; until it exists the dc row stays open at fast_hot. (With
+the tune built, see The literal dc row at every corner.)
 
 ## Mismatch at tt
 
@@ -194,7 +195,8 @@ chopped ota1 is the planned cure.
 **Two offset samples stop with 'timestep too small'.** Of the twelve dc samples
 at vin = 0, seeds 3 and 5 stop at 10.2 and 13.3 µs with no recorded cause. The
 other ten give -1.14 to 1.25 mV of input offset. The stretch row is therefore
-not measured, and the case is open in the pending list.
+not measured, and the case is open in the pending list. (Found at its cause and
+mended later; see 'timestep too small' at a comparator strobe.)
 
 ## Behavioural loop
 
@@ -770,3 +772,228 @@ they did there.
 Note also that krimo_cmpt keeps its 0.25 pF sampling cap on t4 while the loop runs,
 so th3 and th4 will see a smaller kick on t4 than the other thresholds on their
 taps.
+
+## Loop and sequencing without the resonator
+
+**Rg taken out.** The behavioural loop above showed what the review said: the
+resonator's x2/Rg term breaks the window identity and costs SNDR at nominal RC.
+With Rg gone from int1 and the top level, and nothing else changed, the dc bench
+at tt and vin = 1 V read err_pct 0.054 % where it had read 0.915 %, and
+transfer_pct 0.032 % where it had read 0.081 %.
+
+**A 48-clock hold with the SAR inside it.** krimo_pwm now holds the loop for
+48 clocks and runs the RC-tune SAR from the third clock of the hold. Each bit
+takes 14 clocks, and the last decision falls at clock 44, four clocks before the
+integrators leave reset.
+
+| clocks of a bit | dis | chg | clk_t | trim |
+|---|---|---|---|---|
+| 0 to 3 | high | low | low | trial bit set at clock 0 |
+| 4 to 11 | low | high | low | held |
+| 12 | low | low | rises half a clock in | held |
+| 13 | low | low | high, falls half a clock in | bit kept if tune is high at the end |
+
+clk_t rises on the falling clock edge, so the charge switch is open before the
+tune comparator samples vrep. Once the code is set, clk_t stays high until
+power-down, which keeps the comparator's sampling capacitor off the ladder tap
+that two flash comparators share. trim returns to mid-scale in power-down and
+every hold trims again. The RTL bench checks every half slot of the hold
+against a model of the schedule, for all eight target codes and for an en
+glitch in the middle of the SAR, and the cosim bench checks the schedule and
+the code through the Verilated library. The wake bench at tt woke at 11.08 µs
+where the 80-clock hold gave 13.08 µs.
+
+**The strobe of the tune comparator sat on the shared tap.** With clk_t low in
+run, the tune comparator tracks its inputs, and its 0.25 pF sampling capacitor
+hangs on the fourth tap, which the flash comparators for ±1u use. That tap would
+then take half the kick of the others and move the ±1u thresholds by some 30 mV
+(estimated from the kick charge, not run). Holding clk_t high after the last
+decision opens the sampling switch for the whole run.
+
+## Quantizer kickback
+
+**The flash thresholds sat at 0.72 of nominal.** The behavioural loop found it
+(see above): at each strobe the comparator tails jump by about 2 V and kick
+every input through the input pairs' gate capacitance. A ladder tap, with two
+comparators on it and only its wire to hold it, jumped by up to half a volt,
+while x2, held by ota2 and C2, moved 0.1 V. The two input pairs of a
+dual-difference comparator then sat at different common modes, the pair on the
+taps had less gm than the pair on x2, and every threshold shrank.
+
+**The fix equalizes the kick.** Each tap now carries 0.25 pF (krimo_ladder), and
+x2 reaches the comparators through 8 kΩ and 1.1 pF a side (krimo_qin). Eight gates
+kick each filtered x2 line and two gates kick each tap, so the capacitances are
+in the same 4:1 ratio and both pairs of every comparator move by the same few
+tens of millivolts. The filter's 10 ns is long against the comparator's
+decision and short against the 0.625 Ts loop delay. A first try with 1 pF taps
+and 4 pF behind 2 kΩ worked as well, but left the taps 18 mV off 1.7 µs after
+enable (ladder bench), too slow for the SAR.
+
+With the fix the first codes after the hold at tt and vin = 1 V are 3 2 2 1 1 3
+2 0 2, where they had been 4 1 1 2 2 1 3 0 3. Judged against x2 at the start of
+slot 7, every decision lies on the right side of its nominal threshold except
+one with x2 7 mV below +3u. ota2 with the filter as its load keeps 78.6° of phase
+margin at fast_hot and 53.1° in common mode (ota2 bench).
+
+## RC tune in the macro
+
+The replica, the tune comparator on the fourth tap, six more lsup (trim, chg,
+dis, clk_t) and one lsdn (tune) are wired into krimo.spice. The tune bench runs
+the SAR through the Verilated logic with the same level shifters, ladder and
+replica, then releases int1 and reads its own Rin·C1 from the slopes of x1 under
+a +0.2 V and a -0.2 V step, so the OTA's offset drops out.
+
+| corner | trim code | int1's Rin·C1 | against 500 ns |
+|---|---|---|---|
+| tt | 4 | 508.1 ns | +1.6 % |
+| slow_cold | 2 | 522.9 ns | +4.6 % |
+| slow_hot | 1 | 496.9 ns | -0.6 % |
+| fast_hot | 7 | 508.6 ns | +1.7 % |
+| tt, 8 mismatch samples | 4 in every sample | 508.0 to 511.2 ns | +1.6 to +2.2 % |
+
+(tune bench in the signoff run of this revision; slow_cold from a rerun at
+reltol 1e-4, below.) slow_cold lands 0.4 % inside the ±5 % the rows allow: its RC
+factor of about 1.21 sits where one bank step is 7 %, the quantization edge the
+RC-tune entry above describes, so slow_cold is where a larger bank or a finer
+LSB would pay first. The dc and wake benches read the same codes at the banks'
+gates at every corner.
+
+**The tune bench stopped once at slow_cold.** Its run at the configuration's
+reltol of 1e-3 stopped at the tune comparator's decision with 'timestep too
+small' (next entry). The bench is short, so it now runs at reltol 1e-4, which
+passed there.
+
+## Run-time profile with the RC tune
+
+One 16 µs dc run at tt and vin = 1 V, run alone by ngspice on this machine with
+`rusage all`, took 205 s: 20 444 time points (17 094 accepted, 3 218 rejected)
+and 64 601 Newton iterations. Device loading took 160 s (78 %), factoring 24 s,
+solving 10 s and truncation 5 s. Loading costs 2.5 ms an iteration. Two small
+decks of 300 devices each put one PSP103 transistor at 3.3 µs an evaluation and
+one rppd unit at 0.5 µs, whatever the width, length or finger count, so the
+blocks share the loading roughly as their transistors do. The shares below come
+from those two costs and the device counts, not from a run of each block.
+
+| block | transistors | rppd units | share of loading |
+|---|---|---|---|
+| 8 flash comparators | 192 | 0 | 26 % |
+| 9 lsup | 117 | 0 | 16 % |
+| int1 (extracted, folded) | 34 | 124 | 7 % |
+| int2 | 34 | 90 | 6 % |
+| 4 lsref | 48 | 0 | 6 % |
+| krimo_por | 43 | 0 | 6 % |
+| 9 lsdn | 36 | 0 | 5 % |
+| krimo_cmpt | 33 | 0 | 4 % |
+| 2 krimo_drv | 32 | 0 | 4 % |
+| 13 logic output inverters | 26 | 0 | 4 % |
+| bias, replica, ladder | 19 | 109 | 5 % |
+| capacitors, bridges, sources | | | 12 % |
+
+The run grew with this revision: the RC tune brought six lsup, the tune
+comparator, an lsdn and the replica (about 120 transistors), the power-on reset
+19 more, and the drawn int1 its wiring. Against that we took the following, each
+checked on the same deck at tt:
+
+- The logic's outputs leave through kit inverters driven from their complements
+  in place of kit buffers, 26 transistors fewer. The drv bench's rise and fall
+  difference through lsref and drv stays within 0.1 ns (+0.036 ns at tt,
+  +0.064 at slow_cold, +0.057 at fast_hot).
+- The step limit of the whole-macro benches went from 2 to 4 ns: 10 % less time,
+  transfer_pct within 0.0001 % of the 2 ns run.
+- The extraction is folded back into multi-finger transistors (next entry).
+
+Two more ideas were tried and dropped. A clock without corners (a smooth source in
+place of the PULSE) saved 12 % of the time points but no time, since the
+iterations stayed the same. ngspice's bypass does not reach OSDI devices.
+The run is still over the 3 minutes planned for it, and stays on the pending
+list. The next candidates are a strobe driver shared by the eight comparators
+and level shifters without the complementary output where it is unused.
+
+## 'timestep too small' at a comparator strobe
+
+**About one whole-macro run in eight stopped.** The first signoff run of this
+revision lost six of its 52 whole-macro runs to 'timestep too small': four of the
+twelve offset samples, one wake sample and the dc run at slow_cold and vin = 0.
+The two seeds that had failed before (3 and 5) ran through once Rg was gone, so
+the fault was not tied to those samples.
+
+**Every stop sits at a comparator strobe.** Each stop came 1.2 to 1.7 ns after a
+clock edge, with clk33 half way through its swing, or at the tune comparator's
+decision, and the last step tried was always the minimum one (2.5e-21 to
+5e-21 s). ngspice named no node ('cause unrecorded'), once the tune input of the
+logic. Our reading, which we did not trace inside ngspice: the regenerating
+latches make a Newton solve fail, ngspice cuts the step, and the co-simulated
+logic, which by its source has no support for abandoning a time step (d_cosim),
+has already moved on and keeps asking for breakpoints in the past, so the step
+is cut until it falls below the minimum. Changing the integration method to trapezoidal, gmin, the iteration
+limit or rshunt only moved the failures: a run would pass and another one would
+stop. Tighter reltol (1e-4) passed, at twice the run time.
+
+**The fix: 10 fF on every node.** `.option cshunt` puts a capacitor on every node,
+the transistor models' internal nodes among them, which keeps the Newton solve
+at a strobe within reach of a shorter step. On the five runs that had stopped
+(dc at slow_cold and vin = 0, offset samples 8, 9 and 12, wake sample 8),
+0.1 fF and 1 fF each left at least one stop; 10 fF passed all five. It costs 7 %
+of run time, and at tt and vin = 1 V it moves transfer_pct by 0.0001 % and the
+power by 0.4 %.
+
+## The drawn first integrator in the loop
+
+**Magic writes every finger as a transistor.** krimo_int1's extraction holds 178
+transistors where the schematic has 34, and 1 553 wiring capacitors. Simulated as
+it is, the 16 µs dc run at tt took 3 min 43 s against 2 min 34 s with the
+schematic netlist (signoff sim, same deck).
+
+**scripts/pex_merge.tcl folds them back.** Fingers that share gate, bulk, model,
+length and finger width and join the same two diffusion nets become one
+transistor with ng fingers, the summed width and the summed junction areas,
+which is what the schematic gives the kit's model, so a mismatch sample draws on
+the whole device as before. Dummies (every terminal on one net, or a resistor or
+MIM capacitor with both ends on one net) go, as LVS drops them anyway. A coupling
+capacitor under 1 fF goes to ground at both of its nets. The result has 34
+transistors and 434 capacitors and keeps every net's load. krimo.toml simulates
+it through its `extracted` key, and signoff checks it against the schematic on
+every run. krimo_int1.toml keeps Magic's own extraction for its row.
+
+On the folded netlist ota1 at slow_hot gives 44.8 MHz and 89.0° (44.8 MHz and
+88.9° on Magic's own, 45.9 MHz and 92.2° on the schematic), and the dc run at
+tt took 3 min 1 s where the raw extraction took 3 min 43 s.
+
+## The literal dc row at every corner
+
+The dc row judges the bare 16-period window average (err_pct). One code in a
+window is 1.92 % of full scale, and the window identity says the average is off
+by the change of x1 across the window, so a window reads between 0 and about
+2 % off depending on where it falls (review findings R2 and L8). transfer_pct,
+which adds the first integrator's charge back, judges the main function.
+
+| corner | err_pct at -1 V | at 0 V | at +1 V | transfer_pct, worst |
+|---|---|---|---|---|
+| tt | 0.046 % | 0.000 % | 0.046 % | 0.031 % |
+| slow_cold | 0.041 % | 0.000 % | 0.043 % | 0.026 % |
+| slow_hot | 1.022 % | 0.000 % | 1.028 % | 0.020 % |
+| fast_hot | 1.982 % | 0.000 % | 0.061 % | 0.065 % |
+
+(dc bench in the signoff run of this revision.) Three of the twelve windows miss
+the 1 % bound, while the corrected transfer stays below 0.07 % everywhere. The
+behavioural loop at each corner's trimmed RC (×1.016 at tt, ×1.046 at
+slow_cold, ×0.994 at slow_hot, ×1.017 at fast_hot, from the tune bench) with a
+static gain error of 0.05 to 0.1 % reads 23 to 27 % of window positions more
+than 1 % off at ±1 V, the worst one code (1.92 %); with no static error at all it
+reads none. The transistor loop always has some static error (driver Ron, ota1's
+finite gain, resistor matching), so one window in four missing is what the
+architecture predicts, and three in twelve is what we see.
+
+Attempts, each recorded above with its cause:
+
+1. RC tune. At fast_hot the untrimmed loop ran at RC ×0.82 and read 2.48 %; the
+   trimmed one reads 0.061 % at +1 V and 1.98 % at -1 V.
+2. No resonator. The x2/Rg term was a static error of 0.065 %; removing it took
+   tt at +1 V from 0.92 % to 0.05 %.
+3. Quantizer kickback mended. The thresholds at 0.72 of nominal made the loop
+   run as one at RC ×0.74, where three-code slips appear; with nominal
+   thresholds the worst window is one code.
+
+The row stays open with these figures. Nothing short of a window that holds a
+whole number of the loop's own cycles (which the loop does not have) makes every
+window exact.
