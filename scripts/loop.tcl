@@ -62,6 +62,20 @@ proc ::loop::check_number {name value {low -Inf} {high Inf}} {
 #
 # so dx/dt = A x + f vout + g vin. Every R*C is multiplied by scale. The factors
 # a1 and a2 move one coefficient alone: a1 divides R12, a2 divides Rfb2 and Rin2.
+# Settings given as key-value pairs over their defaults; what names them in errors
+proc ::loop::settings {defaults arguments what} {
+    if {[llength $arguments] % 2} {
+        error "loop: $what settings come in pairs, not '$arguments'"
+    }
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} {
+            error "loop: unknown $what setting '$key'"
+        }
+        dict set defaults $key $value
+    }
+    return $defaults
+}
+
 proc ::loop::model {args} {
     variable vref
     variable period
@@ -80,16 +94,8 @@ proc ::loop::model {args} {
     foreach threshold $thresholds {
         lappend nominal [expr {$threshold * $unit}]
     }
-    set options [dict create scale 1.0 resonator 0 gain_error 0.0 a1 1.0 a2 1.0 thresholds $nominal]
-    if {[llength $args] % 2} {
-        error "loop: options come in pairs, not '$args'"
-    }
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {
-            error "loop: unknown option '$key'"
-        }
-        dict set options $key $value
-    }
+    set options [loop::settings [dict create scale 1.0 resonator 0 gain_error 0.0 a1 1.0 a2 1.0 \
+        thresholds $nominal] $args model]
     loop::check_number scale [dict get $options scale] 0.1 10
     loop::check_number gain_error [dict get $options gain_error] -0.5 0.5
     loop::check_number a1 [dict get $options a1] 0.1 10
@@ -145,16 +151,9 @@ proc ::loop::model {args} {
 
 # Input: a DC part and a sine, vin(t) = dc + amplitude sin(2 pi frequency t + phase)
 proc ::loop::input {args} {
-    set input [dict create dc 0.0 amplitude 0.0 frequency 0.0 phase 0.0]
-    if {[llength $args] % 2} {
-        error "loop: input settings come in pairs, not '$args'"
-    }
-    foreach {key value} $args {
-        if {![dict exists $input $key]} {
-            error "loop: unknown input setting '$key'"
-        }
+    set input [loop::settings [dict create dc 0.0 amplitude 0.0 frequency 0.0 phase 0.0] $args input]
+    dict for {key value} $input {
         loop::check_number $key $value
-        dict set input $key $value
     }
     if {[dict get $input amplitude] != 0 && [dict get $input frequency] <= 0} {
         error "loop: a sine needs a positive frequency"
@@ -187,16 +186,7 @@ proc ::loop::run {model input periods args} {
     if {![string is integer -strict $periods] || $periods < 1} {
         error "loop: periods '$periods' is no positive count"
     }
-    set settings [dict create start {0.0 0.0} played {}]
-    if {[llength $args] % 2} {
-        error "loop: run settings come in pairs, not '$args'"
-    }
-    foreach {key value} $args {
-        if {![dict exists $settings $key]} {
-            error "loop: unknown run setting '$key'"
-        }
-        dict set settings $key $value
-    }
+    set settings [loop::settings [dict create start {0.0 0.0} played {}] $args run]
     set start [dict get $settings start]
     if {[llength $start] != 2} {
         error "loop: the start state needs x1 and x2, not '$start'"

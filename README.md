@@ -70,10 +70,17 @@ schematic, and nothing yet from the model.
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0 ns | | | | not built, pending |
 
 `signoff run signoff/krimo_int1.toml` ends SIGNOFF PASS: no DRC violation in the
-kit's KLayout deck, LVS matched, 2998 fF of wiring, ota1_ugb 44.8 MHz at slow_hot
+kit's KLayout deck, LVS matched, 2998 fF of wiring, ota1_ugb 43.4 MHz at slow_hot
 on Magic's own extraction, and the planted layout fault caught. The block is 228 µm
 by 704.8 µm. The trim codes are 4 at tt, 2 at slow_cold, 1 at slow_hot and 7 at
 fast_hot, and the loop starts 4.2 to 4.8 µs after power-on (dc bench).
+
+Outside CI, each block's shortest bench ran at seven crossings of the
+specification's ranges (`make -j6 crossed`). The power-on reset at two of them
+and the replica's tracking at four miss their budgets, and the RC tune still lands
+within ±5 % at every crossing; all three misses are in the pending list. Over eight
+mismatch samples every wake-up pop stays under 2 %, but four samples wake late or
+never, because with a real offset the idle loop toggles in ±1 pairs.
 
 The bare window average misses at two corners because one code in a 16-period
 window is 1.92 % of full scale, and which window the bench sees decides whether

@@ -957,7 +957,9 @@ every run. krimo_int1.toml keeps Magic's own extraction for its row.
 
 On the folded netlist ota1 at slow_hot gives 44.8 MHz and 89.0° (44.8 MHz and
 88.9° on Magic's own, 45.9 MHz and 92.2° on the schematic), and the dc run at
-tt took 3 min 1 s where the raw extraction took 3 min 43 s.
+tt took 3 min 1 s where the raw extraction took 3 min 43 s. These were run before
+the 10 fF shunt of the previous entry; with it the signoff runs read 43.4 MHz on
+both netlists.
 
 ## The literal dc row at every corner
 
@@ -997,3 +999,85 @@ Attempts, each recorded above with its cause:
 The row stays open with these figures. Nothing short of a window that holds a
 whole number of the loop's own cycles (which the loop does not have) makes every
 window exact.
+
+## Crossed corners
+
+The locked corners hold the slow process at 3.0 V and the fast one at 3.6 V and
+125 °C, with the passives moving with the transistors. `make -j6 crossed` runs each
+block's shortest bench once at the crossings the ranges allow
+(`corners/crossed.toml`): fast and cold, fast and hot at 3.0 V, slow and cold at
+3.6 V, and the passives against the transistors (ss with bcs, ff with wcs). The
+table gives the figure each bench exists for, from the run of this revision.
+
+| bench | fast_cold | fast_hot_low | slow_cold_high | slow_hot_bcs | slow_cold_bcs | fast_hot_wcs | fast_cold_wcs |
+|---|---|---|---|---|---|---|---|
+| bias start_us | 1.42 | 1.43 | 1.65 | 1.43 | 1.42 | 1.67 | 1.65 |
+| bias current, µA | 34.1 | 49.1 | 26.2 | 51.3 | 33.5 | 36.9 | 25.8 |
+| ota1 pm_deg / cm_pm_deg | 82.1 / 54.3 | 76.6 / 47.6 | 92.8 / 63.6 | 76.1 / 48.0 | 81.6 / 54.3 | 87.5 / 57.0 | 92.4 / 63.6 |
+| ota1 ugb_mhz | 86.1 | 49.8 | 84.7 | 47.6 | 79.8 | 46.0 | 94.1 |
+| ota2 pm_deg / cm_pm_deg | 84.2 / 61.3 | 78.5 / 56.4 | 92.0 / 69.0 | 78.1 / 56.6 | 83.4 / 61.3 | 85.5 / 63.9 | 93.1 / 68.9 |
+| noise in_uvrms | 7.20 | 10.00 | 7.82 | 10.49 | 7.54 | 10.35 | 7.49 |
+| cmp failures of 11, decision ns | 0, 0.92 | 0, 1.60 | 0, 1.25 | 0, 2.08 | 0, 1.59 | 0, 1.26 | 0, 0.92 |
+| ladder worst tap error, mV | 0.18 | 0.34 | 0.19 | 0.39 | 0.22 | 0.28 | 0.17 |
+| lsup slower edge, ns | 1.64 | 3.01 | 2.17 | 3.97 | 2.89 | 2.43 | 1.64 |
+| lsref rise minus fall, ns | -0.13 | -0.17 | -0.19 | -0.25 | -0.19 | -0.17 | -0.13 |
+| drv rise/fall skew, ns | 0.016 | 0.046 | -0.005 | 0.033 | 0.004 | 0.048 | 0.016 |
+| replica tracking track_pct | 2.50 | 2.50 | 0.70 | 2.59 | 2.67 | 0.90 | 0.69 |
+| tune: code, Rin·C1 error | 7, -1.3 % | 7, +2.3 % | 2, +4.2 % | 7, +2.7 % | 7, -0.8 % | 1, -1.4 % | 2, +4.1 % |
+| por: AVDD at release on the 100 µs ramp, V | 2.93 | **2.42** | 3.18 | 2.66 | see below | 2.77 | 2.93 |
+
+The cosim bench ran at all seven crossings with a 48-clock hold, no output high
+in power-down and trim code 5 (at fast_cold_wcs: duty error 0.016 slot, centring
+0.68 ns). The comparator bench counts cases that decided the wrong way out of
+eleven. The cmpt bench is in the next paragraph.
+
+What failed at the crossings:
+
+- **The power-on reset lets go early at fast_hot_low.** On the 100 µs AVDD ramp it
+  releases at 2.42 V, and en_q reaches the full 1.08 V while AVDD is below 2.5 V
+  (por bench). At the locked fast_hot, with 3.6 V and the same transistors, it
+  releases at 2.77 V.
+- **At slow_cold_bcs en_q rises to 0.55 V with AVDD still off.** With DVDD ramping
+  in 1 µs and AVDD at 0, en_q peaks at 0.55 V, just over the logic's threshold
+  (0.54 V), before it falls back and releases on AVDD. The locked slow_cold, with
+  wcs passives, peaks at 0.08 V. We have not run it further.
+- **The replica tracks Rin·C1 within 2.5 to 2.7 %, not 1 %, wherever the
+  passives are bcs and the corner is not fast and hot** (rctune bench). The tune
+  bench still lands within ±5 % at every crossing, worst +4.2 % at
+  slow_cold_high, so the miss eats into the trim's margin rather than breaking it.
+
+The three are listed in the pending list. Everything else held.
+
+## Records outside CI
+
+**DC run after a slow AVDD ramp (`make dc-ramp`).** The review's case L9: DVDD, VREF
+and en come up within 1 µs and AVDD takes 100 µs. The power-on reset held the
+logic until AVDD was valid, the loop started at 89.1 µs, and the SAR set trim
+code 4, as at tt with fast supplies. Over the window from 104 to 112 µs
+transfer_pct read 0.009 % and the bare window average 1.38 % (vin = 1 V, tt).
+Before the reset watched AVDD the review found the code stuck at 000 or 111.
+
+**Wake-up over mismatch (`make wake-mismatch`).** The wake bench's eight mismatch
+samples at tt, with the four corners for comparison, from the signoff run of
+this revision (the same decks and seeds that the make target runs):
+
+| run | wake_us | pop_pct | trim code |
+|---|---|---|---|
+| tt | 11.08 | 0.000 | 4 |
+| slow_cold | 11.08 | 0.000 | 2 |
+| slow_hot | 11.09 | 0.000 | 1 |
+| fast_hot | 11.08 | 0.000 | 7 |
+| sample 1 | never | 1.924 | 4 |
+| sample 2 | 23.58 | 1.927 | 4 |
+| sample 3 | 11.08 | 0.007 | 4 |
+| sample 4 | never | 1.923 | 4 |
+| sample 5 | 19.58 | 1.922 | 4 |
+| sample 6 | 18.08 | 1.919 | 4 |
+| sample 7 | 11.08 | 0.010 | 4 |
+| sample 8 | 21.58 | 1.921 | 4 |
+
+Every pop stays under the 2 % bound, but by no more than 0.08 %, because with a
+real offset the idle loop toggles in ±1 pairs and a window that splits a pair
+reads one code, 1.92 % (review R4). Four samples miss the 20 µs wake-up time, two
+of them for good. The corner runs are symmetric and cannot show it. The misses
+are listed, and a chopped ota1 remains the cure we would build next.
