@@ -1000,6 +1000,17 @@ The row stays open with these figures. Nothing short of a window that holds a
 whole number of the loop's own cycles (which the loop does not have) makes every
 window exact.
 
+## Flash comparator offset after the kickback fix
+
+The cmp_offset bench over 8 mismatch samples at tt, rerun with the filtered x2
+and the tap capacitors: the threshold at +1u (th4) spreads from -18.9 to +14.1 mV
+(σ 11.2 mV) and the one at +7u (th7) from +0.3 to +51.1 mV (σ 16.0 mV). The
+hysteresis from the last decision fell from 8 to 11 mV to 4.2 to 5.9 mV. th4 is
+inside the 15 mV budget; th7 is 1 mV over it and sits about 25 mV high on
+average, 3 % of its 875 mV. The loop tolerates that much (the behavioural loop's
+SNDR with the outer thresholds 28 % low was 87.7 dB), and the model will take the
+measured thresholds. It stays on the pending list.
+
 ## Crossed corners
 
 The locked corners hold the slow process at 3.0 V and the fast one at 3.6 V and
@@ -1018,6 +1029,7 @@ table gives the figure each bench exists for, from the run of this revision.
 | ota2 pm_deg / cm_pm_deg | 84.2 / 61.3 | 78.5 / 56.4 | 92.0 / 69.0 | 78.1 / 56.6 | 83.4 / 61.3 | 85.5 / 63.9 | 93.1 / 68.9 |
 | noise in_uvrms | 7.20 | 10.00 | 7.82 | 10.49 | 7.54 | 10.35 | 7.49 |
 | cmp failures of 11, decision ns | 0, 0.92 | 0, 1.60 | 0, 1.25 | 0, 2.08 | 0, 1.59 | 0, 1.26 | 0, 0.92 |
+| cmpt offset mV, decision ns | -0.39, 9.5 | -0.08, 19.7 | -0.20, 11.2 | -0.04, 23.2 | -0.08, 15.9 | -0.14, 14.6 | -0.27, 9.4 |
 | ladder worst tap error, mV | 0.18 | 0.34 | 0.19 | 0.39 | 0.22 | 0.28 | 0.17 |
 | lsup slower edge, ns | 1.64 | 3.01 | 2.17 | 3.97 | 2.89 | 2.43 | 1.64 |
 | lsref rise minus fall, ns | -0.13 | -0.17 | -0.19 | -0.25 | -0.19 | -0.17 | -0.13 |
@@ -1029,7 +1041,13 @@ table gives the figure each bench exists for, from the run of this revision.
 The cosim bench ran at all seven crossings with a 48-clock hold, no output high
 in power-down and trim code 5 (at fast_cold_wcs: duty error 0.016 slot, centring
 0.68 ns). The comparator bench counts cases that decided the wrong way out of
-eleven. The cmpt bench is in the next paragraph.
+eleven. The cmpt bench first failed at every crossing, and at tt too: the
+ladder's new tap capacitors (Quantizer kickback, above) had made its taps settle
+in about 1 µs, while the bench strobed 130 ns after enable. In the macro the
+SAR's first decision comes 0.9 µs after enable. The cmpt bench now enables its
+ladder from the start and the quantizer offset bench waits 1 µs before its first
+strobe; the rows above are the rerun. The tune comparator decides within 23 ns
+everywhere, well inside the 94 ns the SAR gives it.
 
 What failed at the crossings:
 
