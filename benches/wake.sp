@@ -29,10 +29,11 @@ cloadn outn 0 1p
 
 .control
 save v(outp) v(outn) v(vref) v(en) v(dvdd) v(vinref) v(avdd) v(xdut.trim33_2) v(xdut.trim33_1) v(xdut.trim33_0)
++ v(xdut.rst33)
 tran 1n 26u 0 4n
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(outp) v(outn) v(vref) v(en) v(dvdd) v(vinref)
-+ v(avdd) v(xdut.trim33_2) v(xdut.trim33_1) v(xdut.trim33_0)
++ v(avdd) v(xdut.trim33_2) v(xdut.trim33_1) v(xdut.trim33_0) v(xdut.rst33)
 .endc
 .end
