@@ -1099,3 +1099,90 @@ real offset the idle loop toggles in ±1 pairs and a window that splits a pair
 reads one code, 1.92 % (review R4). Four samples miss the 20 µs wake-up time, two
 of them for good. The corner runs are symmetric and cannot show it. The misses
 are listed, and a chopped ota1 remains the cure we would build next.
+
+## Logic through the flow
+
+krimo_pwm goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts,
+platform ihp-sg13g2) with `make flow`. It runs the flow's own Makefile with
+`flow/config.mk` and keeps all of the flow's work under `build/flow`, so the
+tree stays clean and two clones never share a run. The flow bench
+(`tclsh scripts/flow.tcl`) runs `make flow`, then times the routed design in
+openroad twice, once with the slow Liberty and once with the fast one, each with
+a 5 % derate (early 0.95, late 1.05, on cells and nets) and the flow's own SPEF
+from OpenRCX. The SPEF has one RC corner, so both timings see the same wires.
+Violations are detailed routing's final count, checked against its DRC report,
+plus the nets over the antenna rule in the last check after routing.
+
+The floorplan is square at 40 % utilization. With the platform's 17.5 µm margin
+for the power ring the die is 139.7 µm on a side and the core 104.2 by 102.1 µm.
+
+| setting | value | reason |
+|---|---|---|
+| CORNERS | slow fast | repair sees both corners |
+| HOLD_SLACK_MARGIN | 0.1 ns | |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 µm | Liberty's fanout limit of 8 binds the tree too |
+| PRE_CTS_TCL | renames the clock net to clk | see the SPEF entry below |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | the port delays count from the built tree's mean clock arrival, so the SDC is read again before the repair |
+| MAKE_TRACKS | 0.48 µm in x, 0.42 µm in y on Metal1 to Metal5 | the platform's tracks miss the cells' grid |
+| FASTROUTE_TCL | layer adjustment 0.3 | |
+| FILL_CELLS | fill_1, fill_2 | no decap cells |
+
+The constraints in `flow/krimo_pwm.sdc` say what the analog side needs. Port
+delays count from the mean clock arrival at the registers (signoff's
+`at_mean_arrival`), because th and tune come back from strobes that these
+registers launch.
+
+| port | constraint | reason |
+|---|---|---|
+| in[0] (clk) | 62.5 ns | 16 MHz |
+| every output | within 5 ns of the edge that launches it, at 30 fF | the PWM edges keep the loop delay and the strobes their half-clock spacing |
+| in[9:2] (th) | 35 ns after the rising edge, earliest 0 | clk_q 5 ns, lsup 5 ns, comparator 20 ns, lsdn 5 ns |
+| in[10] (tune) | 40 ns after the falling edge, earliest 0, multicycle 2 | the tune comparator takes up to 23.2 ns, and the SAR reads tune 1.5 clocks after clk_t rises |
+| in[1] (en) | 0 | asynchronous, timed for recovery and removal and as the outputs' gate |
+
+Because the outputs leave on both edges (odd codes and clk_t on the falling
+one), the 5 ns budget is an output delay of 26.25 ns against both edges. The
+half-cycle paths into pwm_odd_p, pwm_odd_n and clk_t are timed like every other
+path, and the multicycle on tune is the only exception.
+
+Figures from `signoff sim signoff/krimo.toml flow --corner tt` on this revision,
+run from a clean `build/flow`:
+
+| figure | slow (1.08 V, 125 °C) | fast (1.32 V, -40 °C) |
+|---|---|---|
+| worst setup slack | 3.826 ns (out[2], the output budget) | 4.511 ns |
+| worst hold slack | 0.292 ns | 0.123 ns (sleep_sync[0] to sleep_sync[1]) |
+| worst removal, recovery | 0.368 ns, 30.45 ns | 0.146 ns, 30.93 ns |
+| slack_slow_ns, slack_fast_ns | 0.2920 ns | 0.1232 ns |
+| power (report_power of the flow) | 0.0372 mW | 0.0551 mW |
+
+violations = 0 (no DRC violation after detailed routing, no antenna violation).
+The design holds 352 cells: 37 registers, 240 multi-input gates, 19 inverters,
+41 buffers from timing repair and port buffering, 9 clock buffers and 6 clock
+inverters, in 4692 µm² (44 % of the core), plus 1697 fillers. The power has no
+activity file behind it, so its switching is OpenSTA's default and the figure is
+an estimate. From clean the bench took 87 s of wall time with the flow on two
+cores (`FLOW_CORES`, default 2), 35 s of it in detailed routing.
+
+Not checked here: the flow's `make lvs`, which fails as installed, a KLayout DRC
+of the GDS, and the fillers that the flow places after detailed routing, which
+the routing count does not see.
+
+**The flow's SPEF lost the clock tree.** The tree names its buffers after the
+clock net, which carried the port's name: clkbuf_0_in[0] and so on. write_spef
+escapes the brackets and read_spef then does not find these nine buffers, so
+report_parasitic_annotation showed ten partially annotated drivers in the tree.
+`flow/pre_cts.tcl` now renames the net to clk before the tree is built, and
+`scripts/flow_sta.tcl` fails the bench when a driver with a net has no parasitics.
+Parasitics extracted in our own session are no way round it: the timer saw none of
+them, which is why the flow writes the SPEF and reads it back.
+
+**An output budget went missing.** The first SDC gave the falling-edge -max
+before the rising-edge -min, and that -min, without -add_delay, removed it: the
+written 4_cts.sdc had no falling-edge maximum. Each edge's -max now comes before
+its -min, and the falling-edge pair carries -add_delay.
+
+**The power reader first read a timing path.** The final report prints
+'Corner: slow' over its timing paths too, so the reader now starts at the last
+report_power heading, and its test case has a path's Corner line ahead of the
+table.
