@@ -1161,8 +1161,9 @@ The design holds 352 cells: 37 registers, 240 multi-input gates, 19 inverters,
 41 buffers from timing repair and port buffering, 9 clock buffers and 6 clock
 inverters, in 4692 µm² (44 % of the core), plus 1697 fillers. The power has no
 activity file behind it, so its switching is OpenSTA's default and the figure is
-an estimate. From clean the bench took 87 s of wall time with the flow on two
-cores (`FLOW_CORES`, default 2), 35 s of it in detailed routing.
+an estimate. From clean the bench took 74 to 96 s of wall time over three runs on
+this shared machine, with the flow on two cores (`FLOW_CORES`, default 2).
+Detailed routing is the longest step, at 26 to 35 s.
 
 Not checked here: the flow's `make lvs`, which fails as installed, a KLayout DRC
 of the GDS, and the fillers that the flow places after detailed routing, which
