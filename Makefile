@@ -19,7 +19,7 @@ all: netlists logic
 deps:
 	@missing=$$(for package in $(PACKAGES); do dpkg -s $$package >/dev/null 2>&1 || echo $$package; done); \
 	if [ -n "$$missing" ]; then apt-get update -qq && apt-get install -y -qq $$missing; fi
-	@for tool in ngspice xschem verilator iverilog signoff tclsh magic klayout; do \
+	@for tool in ngspice xschem verilator iverilog signoff tclsh magic klayout openroad yosys; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 netlists: $(NETLISTS)
