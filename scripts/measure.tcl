@@ -375,6 +375,36 @@ proc ::measure::tune_figures {table vstep target first second} {
         rc_err_pct [expr {100.0 * ($rc / $target - 1.0)}]]
 }
 
+# Figures of one dc bench run from the table in its folder, with the window from
+# 'from' for 8 us; the plan's Rin and C1 add the charge term back
+proc ::measure::dc_run {folder from} {
+    set table [measure::read_table [file join $folder dc.dat] {outp outn vref x1p x1n x2p x2n power vinref rst33 avdd trim33_2 trim33_1 trim33_0}]
+    set times [dict get $table time]
+    set to [expr {$from + 8e-6}]
+    set rin 20e3
+    set c1 25e-12
+
+    set vin [measure::average $times [dict get $table vinref] $from $to]
+    set figures [measure::dc_figures $table $vin $from $to $rin $c1]
+    dict set figures power_mw [expr {1e3 * [measure::average $times [dict get $table power] $from $to]}]
+    set x1 [measure::difference [dict get $table x1p] [dict get $table x1n]]
+    set x2 [measure::difference [dict get $table x2p] [dict get $table x2n]]
+    dict set figures x1_max_v [measure::largest_magnitude $times $x1 [expr {$from - 2e-6}] $to]
+    dict set figures x2_max_v [measure::largest_magnitude $times $x2 [expr {$from - 2e-6}] $to]
+
+    # the loop's start after power-on, and the trim code at the banks' gates
+    dict set figures start_us [measure::release_us $times [dict get $table rst33] [dict get $table avdd]]
+    dict set figures trim_code [measure::code_at $table {trim33_2 trim33_1 trim33_0} avdd $to]
+    return $figures
+}
+
+# Figures of one tune bench run from the table in its folder: the deck's step of
+# 0.2 V, and the nominal Rin*C1 of 20 k and 25 pF
+proc ::measure::tune_run {folder} {
+    set table [measure::read_table [file join $folder tune.dat] {x1p x1n avdd rst33 clkt33 trim33_2 trim33_1 trim33_0}]
+    return [measure::tune_figures $table 0.2 500e-9 {3.7e-6 4.5e-6} {4.7e-6 5.5e-6}]
+}
+
 proc ::measure::print {figures names} {
     foreach name $names {
         puts [format "%s = %.6g" $name [dict get $figures $name]]
