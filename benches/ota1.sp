@@ -15,9 +15,10 @@ rfbn mid fbn 25
 rfbpb mid fbpb 25
 rfbnb mid fbnb 25
 
-* inputs at VCM through 10 ohm, plus a DC servo that holds op - on near zero
-* The servo's 1 s time constant keeps it out of the loop above a few Hz.
-eerror error 0 op on 1
+* inputs at VCM through 10 ohm, plus a DC servo that holds op - on near -vswing (zero but in
+* the gain sweep). The servo's 1 s time constant keeps it out of the loop above a few Hz.
+eerror error swing op on 1
+vswing swing 0 0
 rservo error servo 1meg
 cservo servo 0 1u
 esp inpd mid servo 0 1
@@ -55,4 +56,9 @@ iinjc 0 cmo dc 0 ac 0
 .nodeset v(xint1.vgp)=1.25 v(xint1.vgn)=1.25 v(xint1.s1p)=0.85 v(xint1.s1n)=0.85 v(xint1.tail)=2.0
 
 .include tian.inc
+
+.control
+set ota = xint1
+.endc
+.include ota_gain.inc
 .end

@@ -17,9 +17,10 @@ rfbnb mid fbnb 25
 rx1p mid x1p 25
 rx1n mid x1n 25
 
-* inputs at VCM through 10 ohm, plus a DC servo that holds op - on near zero
-* The servo's 1 s time constant keeps it out of the loop above a few Hz.
-eerror error 0 op on 1
+* inputs at VCM through 10 ohm, plus a DC servo that holds op - on near -vswing (zero but in
+* the gain sweep). The servo's 1 s time constant keeps it out of the loop above a few Hz.
+eerror error swing op on 1
+vswing swing 0 0
 rservo error servo 1meg
 cservo servo 0 1u
 esp inpd mid servo 0 1
@@ -56,4 +57,9 @@ iinjc 0 cmo dc 0 ac 0
 .nodeset v(xint2.vgp)=1.25 v(xint2.vgn)=1.25 v(xint2.s1p)=0.85 v(xint2.s1n)=0.85 v(xint2.tail)=2.0
 
 .include tian.inc
+
+.control
+set ota = xint2
+.endc
+.include ota_gain.inc
 .end
