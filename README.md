@@ -113,6 +113,7 @@ list.
 | `make -j6 crossed` | each block's shortest bench at the crossed corners of `corners/crossed.toml`, into `build/crossed/crossed.md` |
 | `make wake-mismatch` | the wake bench over 8 mismatch samples at tt, a row per sample |
 | `make dc-ramp` | the dc bench after a 100 µs AVDD ramp with en tied high |
+| `make params CORNER=tt` | the real-number model's parameters from the block benches at one corner, about 2 minutes |
 
 `.ci/run` runs `make test` and then `signoff run` on every configuration in
 `signoff/`, and prints the pending list and its own time.

@@ -1099,3 +1099,112 @@ real offset the idle loop toggles in ±1 pairs and a window that splits a pair
 reads one code, 1.92 % (review R4). Four samples miss the 20 µs wake-up time, two
 of them for good. The corner runs are symmetric and cannot show it. The misses
 are listed, and a chopped ota1 remains the cure we would build next.
+
+## Model parameters from the block benches
+
+The real-number model takes one dict of parameters at a corner, and
+`scripts/model_params.tcl` builds it from the block benches at that corner
+(`params::extract`). It runs inside a command bench: for each bench it copies the
+committed deck below its title line into a folder of its own under
+`$SIGNOFF_DIR`, puts signoff's header and netlist above it, writes the project's
+includes in place (with `$ROOT` set, as signoff does), runs ngspice on one thread
+and reads back the figures it needs. Every figure must be printed exactly once
+and be a number, any ngspice error line voids the run, and a bench's sentinel
+(1000, or -1 for a missing crossing) is an error, never a value. signoff hands a
+command bench the configuration's `[spice]` options in the header and its init
+lines (`set xtrtol=7`, the kit's OSDI models) through `SPICE_USERINIT_DIR`, so the
+decks see what the deck benches see. `make params CORNER=slow_hot` runs it
+through the `params` bench of `signoff/krimo.toml`.
+
+| key | bench | how |
+|---|---|---|
+| vref_v | none | the 2.5 V that every corner gives VREF |
+| rc1_factor | tune | 1 + rc_err_pct/100: int1's own Rin·C1 at the SAR's code, over 500 ns |
+| rc2_factor | int2_rc | int2 at the same code, two slopes of x2 under ±0.2 V on x1: R12·C2 = 2·0.2 V / (difference of slopes), over 1.23 µs |
+| gain_error | int1_ratio | Kirchhoff at both virtual grounds with the legs held at 0 and VREF and the input set by a servo: Rfb1/Rin over 65/64, less one |
+| ota1_a0_db, ota2_a0_db | ota1, ota2 | d(op − on)/d(vgp − vgn) at zero output, from a DC sweep of the servo's target (ota_gain.inc) |
+| ota1_ugb_mhz, ota2_ugb_mhz | ota1, ota2 | ugb_mhz, the loop's unity-gain frequency by Tian's method |
+| swing1_v, swing2_v | ota1, ota2 | the differential output where that gain has fallen to half, the smaller of the two sides |
+| th0_v .. th7_v | ladder, thresholds | tap k+1 less tap 8−k, plus the outer comparator's offset scaled to each place (±1, 3, 5, 7 u over 7 u) |
+| hyst_v | thresholds | th7 after a high decision less th7 after a low one |
+| ron_ohm | drv | mean of ron_p_ohm and ron_n_ohm |
+| rise_ns, fall_ns | drv | chain_rise_ns and chain_fall_ns, from the logic's output edge to the driver's 50 % crossing |
+| noise_nv | noise | 1000·in_uvrms / √(20000 − 20) |
+
+The dicts from `signoff sim signoff/krimo.toml params --corner CORNER --samples 0`
+on this revision (int1 extracted, every other block from its schematic):
+
+| key | tt | slow_hot | fast_hot |
+|---|---|---|---|
+| vref_v | 2.5 | 2.5 | 2.5 |
+| rc1_factor | 1.0161 | 0.99381 | 1.0172 |
+| rc2_factor | 1.0077 | 0.98030 | 1.0130 |
+| gain_error | -1.35e-6 | -0.69e-6 | 2.48e-6 |
+| ota1_a0_db | 87.03 | 82.50 | 78.07 |
+| ota1_ugb_mhz | 63.65 | 43.39 | 50.02 |
+| ota2_a0_db | 76.13 | 74.68 | 72.91 |
+| ota2_ugb_mhz | 60.67 | 44.17 | 52.94 |
+| swing1_v | 1.984 | 1.882 | 1.923 |
+| swing2_v | 1.972 | 1.865 | 1.892 |
+| th0_v | -0.88838 | -0.88683 | -0.88984 |
+| th1_v | -0.63456 | -0.63345 | -0.63560 |
+| th2_v | -0.38073 | -0.38007 | -0.38136 |
+| th3_v | -0.12691 | -0.12669 | -0.12712 |
+| th4_v | 0.12691 | 0.12669 | 0.12712 |
+| th5_v | 0.38073 | 0.38007 | 0.38136 |
+| th6_v | 0.63456 | 0.63345 | 0.63560 |
+| th7_v | 0.88838 | 0.88683 | 0.88984 |
+| hyst_v | 0.0045 | 0.0045 | 0.0105 |
+| ron_ohm | 30.75 | 45.28 | 35.41 |
+| rise_ns | 1.709 | 2.635 | 1.687 |
+| fall_ns | 1.696 | 2.602 | 1.639 |
+| noise_nv | 61.93 | 76.67 | 70.65 |
+| trim code (tune) | 4 | 1 | 7 |
+| run time | 122 s | 126 s | 122 s |
+
+The run times are of one core on a shared machine; the quantizer's thresholds
+take 67 s of them, the tune bench 35 to 39 s and the driver bench 11 to 13 s.
+slow_cold was not run. rc2_factor reads below rc1_factor at every corner, by
+0.8 % at tt, 1.4 % at slow_hot and 0.4 % at fast_hot: int2 is a schematic while
+int1 carries its extracted wiring, and both banks sit at the same code. The
+ratio Rfb1/Rin is 65/64 within 3 ppm, because Rin and the legs are drawn from one
+rppd unit with matched switches.
+
+The transistors' side of the match, `params::transistor_transfer`, runs the dc
+bench's deck at one input the same way and calls the same measurement as the dc
+bench (`measure::dc_run`), keeping the sign. At tt and vin = 1 V it gave
+transfer_pct = -0.031155 % FS and offset_mv = -0.62309, and the dc bench itself
+(`signoff sim signoff/krimo.toml dc --corner tt --at vin=1.0`) 0.031155 % FS and
+-0.62309 mV. The deck took 226 s of one core, against 3.4 minutes on a quiet
+machine.
+
+**The comparator offset bench was too slow for every corner.** cmp_offset takes
+477 s at tt: 48 transients, each waiting 1.1 µs for the taps before its one
+decision. The thresholds bench enables the quantizer from the start, so the
+taps have settled in the operating point, and tests several comparators in one
+transient. x2 steps through one level per strobe: +1 V, then a test level for
+each comparator from the top down (each after a high decision), then -1 V, then
+a test level for each from the bottom up (each after a low decision). Six
+halvings of ±48 mV around the taps leave each threshold within 0.75 mV and each
+hysteresis within 1.5 mV, and a threshold outside that range reads 1000.
+
+**The thresholds moved with the strobe period.** Strobing every 200 ns put th7
+25.4 mV above its taps, every 250 ns 20.6 mV, and cmp_offset's 300 ns gives
+17.3 mV (thresholds and cmp_offset benches, tt). Each strobe kicks the taps, which
+recover with a time constant of roughly 135 ns (fitted to those three periods),
+so the next decision still sees part of the kick. The bench now strobes every 500 ns, as the macro does, and reads 13.5 mV.
+The cmp_offset bench's systematic th7 offset is therefore about 4 mV high; its
+mismatch spread was not rerun.
+
+At 500 ns the offsets of all eight comparators at tt are -13.5, -8.25, -4.5,
+-1.5, 1.5, 4.5, 8.25 and 13.5 mV from th0 to th7, and the hysteresis 4.5 mV
+(6 mV at th1 and th6) (`signoff sim signoff/krimo.toml thresholds --corner tt`,
+329 s). The offsets mirror about zero and grow with the threshold, as a kick on
+the taps would make them, and scaling th7's offset by place/7 misses the others
+by at most 1.4 mV. The parameter run therefore measures th7 alone (67 s instead
+of 109 s for th4 and th7) and scales it.
+
+**The gain sweep found no operating point at reltol 1e-6.** A first sweep for
+ota1's DC gain tightened reltol so that the derivative would be clean, and gmin
+and source stepping then failed. At the configuration's 1e-3 the gain along the
+sweep is smooth to five digits (87.03 dB at tt), so the sweep keeps it.
