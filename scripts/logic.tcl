@@ -1,4 +1,4 @@
-# RTL testbench and reset test of krimo_pwm in Icarus
+# RTL testbenches and reset test of krimo_pwm in Icarus
 # usage: tclsh scripts/logic.tcl (prints failures and reset_unknowns; exit 2 when a run cannot be made)
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -18,12 +18,17 @@ foreach tool {iverilog vvp} {
 }
 file mkdir $work
 
+# the real-number model around the logic, compiled before it
+set model_sources [lmap file {krimo_int_model krimo_quant_model krimo_drv_model krimo_model} {
+    file join $root model $file.sv
+}]
+
 # Run one testbench and return the value of its figure line, or stop the script.
-proc run_bench {name bench figure} {
+proc run_bench {name bench figure {sources {}}} {
     global root work source
     set image [file join $work $name.vvp]
     file delete $image
-    if {[catch {exec iverilog -g2012 -o $image [file join $root $bench] $source 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -o $image [file join $root $bench] {*}$sources $source 2>@1} message]} {
         puts stderr "logic.tcl: iverilog failed on $bench: $message"
         exit 2
     }
@@ -42,7 +47,9 @@ proc run_bench {name bench figure} {
     return [lindex $values 1]
 }
 
+# failures of the RTL testbench and of the bench around the model, added
 set failures [run_bench tb_krimo_pwm tests/logic/tb_krimo_pwm.sv failures]
+incr failures [run_bench tb_krimo_model tests/logic/tb_krimo_model.sv failures $model_sources]
 set unknowns [run_bench tb_krimo_pwm_reset tests/logic/tb_krimo_pwm_reset.sv reset_unknowns]
 puts "failures = $failures"
 puts "reset_unknowns = $unknowns"
