@@ -95,7 +95,9 @@ module krimo_model (
     integer state;
     real noise_v = 0.0;
 
+    // the seed arrives through a port at time 0, so take it whenever it changes
     initial state = seed;
+    always @(seed) state = seed;
 
     // drivers
     krimo_drv_model drivers (

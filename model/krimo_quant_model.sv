@@ -17,8 +17,6 @@ module krimo_quant_model (
     real thresholds [8];
     logic [7:0] decided = '0;
 
-    initial th = '0;
-
     always @* begin
         thresholds[0] = th0_v;
         thresholds[1] = th1_v;
@@ -32,18 +30,18 @@ module krimo_quant_model (
 
     // Each comparator's threshold sits hyst_v / 2 above its mean after a high
     // decision and as far below after a low one, as the cmp_offset bench measures it.
-    always @(posedge clk_q) begin
-        // the integrators advance at every clock edge; read x2 once it is current
-        wait (x2_time == $realtime);
-        for (int k = 0; k < 8; k++)
-            decided[k] = x2 > thresholds[k] + (decided[k] ? 0.5 : -0.5) * hyst_v;
-        th <= #(DecisionNs) decided;
-    end
-
-    // the latches are forced low while the analog part is off
-    always @(negedge en_a) begin
-        decided = '0;
-        th <= '0;
+    // The latches are forced low while the analog part is off.
+    always @(posedge clk_q or negedge en_a) begin
+        if (!en_a) begin
+            decided = '0;
+            th <= '0;
+        end else begin
+            // the integrators advance at every clock edge; read x2 once it is current
+            wait (x2_time == $realtime);
+            for (int k = 0; k < 8; k++)
+                decided[k] = x2 > thresholds[k] + (decided[k] ? 0.5 : -0.5) * hyst_v;
+            th <= #(DecisionNs) decided;
+        end
     end
 
 endmodule

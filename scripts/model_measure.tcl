@@ -42,35 +42,15 @@ proc ::model::full_scale_power {vref} {
     return [expr {$amplitude * $amplitude / 2.0}]
 }
 
-# Band powers of a code record, windowed as loop::sndr windows it (mean removed,
-# Hann window, tone in its bin +-3, bins 0 to 2 left out). Each bin's power is
-# 16 |X_k|^2 / (3 N^2), so that a sine of amplitude A gives A^2/2 over its bins
-# and white noise its variance over all bins. frequency "" means no tone.
-proc ::model::band_powers {record rate frequency {low 20.0} {high 20000.0}} {
+# Power of each bin from 0 to N/2 of a code record, windowed as loop::sndr windows
+# it (mean removed, Hann window). Each bin's power is 16 |X_k|^2 / (3 N^2), so that
+# a sine of amplitude A gives A^2/2 over its bins and white noise its variance over
+# all bins.
+proc ::model::power_spectrum {record} {
     set count [llength $record]
     if {$count < 64 || ($count & ($count - 1)) != 0} {
         error "model: a record of $count samples is not a power of two from 64 up"
     }
-    foreach value [list $rate $low $high] name {rate low high} {
-        if {![model::is_number $value]} {
-            error "model: $name '$value' is no number"
-        }
-    }
-    if {!($rate > 0 && $low > 0 && $low < $high && $high <= $rate / 2)} {
-        error "model: need 0 < low < high <= rate/2, not $low, $high at $rate"
-    }
-    set resolution [expr {double($rate) / $count}]
-    set bin -100
-    if {$frequency ne ""} {
-        if {![model::is_number $frequency] || $frequency <= $low || $frequency >= $high} {
-            error "model: tone '$frequency' is not inside the band"
-        }
-        set bin [expr {round($frequency / $resolution)}]
-        if {abs($frequency / $resolution - $bin) > 1e-6} {
-            error "model: $frequency Hz does not fall on a bin of $resolution Hz"
-        }
-    }
-
     set sum 0.0
     foreach value $record {
         if {![model::is_number $value]} {
@@ -86,22 +66,50 @@ proc ::model::band_powers {record rate frequency {low 20.0} {high 20000.0}} {
         lappend windowed [expr {($value - $mean) * (0.5 - 0.5 * cos($step * $n))}]
         incr n
     }
-    set spectrum [math::fourier::dft $windowed]
+    set scale [expr {16.0 / (3.0 * double($count) * $count)}]
+    set powers {}
+    foreach pair [lrange [math::fourier::dft $windowed] 0 [expr {$count / 2}]] {
+        lassign $pair re im
+        lappend powers [expr {$scale * ($re * $re + $im * $im)}]
+    }
+    return $powers
+}
 
+# Band powers of a code record: the tone in its bin +-3, bins 0 to 2 left out (the
+# window spreads DC over them), every other bin from low to high counted as noise
+# and distortion, also A-weighted. frequency "" means no tone.
+proc ::model::band_powers {record rate frequency {low 20.0} {high 20000.0}} {
+    set count [llength $record]
+    foreach value [list $rate $low $high] name {rate low high} {
+        if {![model::is_number $value]} {
+            error "model: $name '$value' is no number"
+        }
+    }
+    if {!($rate > 0 && $low > 0 && $low < $high && $high <= $rate / 2)} {
+        error "model: need 0 < low < high <= rate/2, not $low, $high at $rate"
+    }
+    set powers [model::power_spectrum $record]
+    set resolution [expr {double($rate) / $count}]
+    set bin -100
+    if {$frequency ne ""} {
+        if {![model::is_number $frequency] || $frequency <= $low || $frequency >= $high} {
+            error "model: tone '$frequency' is not inside the band"
+        }
+        set bin [expr {round($frequency / $resolution)}]
+        if {abs($frequency / $resolution - $bin) > 1e-6} {
+            error "model: $frequency Hz does not fall on a bin of $resolution Hz"
+        }
+    }
     set first [expr {max(int(ceil($low / $resolution)), 3)}]
     set last [expr {int(floor($high / $resolution))}]
     if {$frequency ne "" && ($bin - 3 < $first || $bin + 3 > $last)} {
         error "model: the tone's bins reach out of the band"
     }
-    set scale [expr {16.0 / (3.0 * double($count) * $count)}]
     set signal 0.0
     set noise 0.0
     set weighted 0.0
-    set bins {}
     for {set k $first} {$k <= $last} {incr k} {
-        lassign [lindex $spectrum $k] re im
-        set power [expr {$scale * ($re * $re + $im * $im)}]
-        lappend bins $power
+        set power [lindex $powers $k]
         if {abs($k - $bin) <= 3} {
             set signal [expr {$signal + $power}]
         } else {
@@ -111,13 +119,13 @@ proc ::model::band_powers {record rate frequency {low 20.0} {high 20000.0}} {
         }
     }
     if {!($noise > 0)} {
-        error "model: no noise in the band"
+        error "model: no noise in the band, as from a loop that plays one code throughout"
     }
     if {$frequency ne "" && !($signal > 0)} {
         error "model: no tone in its bins"
     }
     return [dict create signal $signal noise $noise noise_a $weighted resolution $resolution \
-        first $first bin $bin bins $bins]
+        first $first last $last bin $bin]
 }
 
 # Noise figures of a code record: in-band noise (and distortion) in dBFS and
@@ -195,6 +203,16 @@ proc ::model::window_share {codes vin vref} {
     return $figures
 }
 
+# The worse of two window shares
+proc ::model::worse {first second} {
+    foreach value [list $first $second] {
+        if {![model::is_number $value]} {
+            error "model: share '$value' is no number"
+        }
+    }
+    return [expr {$first >= $second ? $first : $second}]
+}
+
 # The tone nearest 1 kHz that falls on a bin of a record of count periods
 proc ::model::tone {count} {
     variable rate
@@ -251,7 +269,7 @@ proc ::model::figures {params folder {seed 1}} {
         idle_uvrms [dict get $idle noise_uvrms] \
         minus60_dbfs [dict get $minus60 noise_dbfs] \
         minus60_uvrms [dict get $minus60 noise_uvrms] \
-        window_share_pct [expr {max($share(p1), $share(m1))}] \
+        window_share_pct [model::worse $share(p1) $share(m1)] \
         window_share_p1_pct $share(p1) \
         window_share_m1_pct $share(m1) \
         transfer_pct_m1 $transfer(m1) \
