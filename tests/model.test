@@ -298,6 +298,13 @@ test model-driver {a code-3 period reads 3/4 of the pins' swing, which Ron in se
     set result
 } -result {1 1}
 
+test model-clip {both integrators hold at their swing: x1 falls to -swing1, x2 rises to +swing2} -body {
+    # unclipped, the first period at +1 V ends at x1 = -0.99 V and x2 = +0.80 V
+    set params [dict replace $nominal swing1_v 0.5 swing2_v 0.3 noise_nv 0]
+    set record [model::run [file join $work clip] $params {dc 1.0} 2 1 clip]
+    list [format %.6f [lindex [dict get $record x1] 1]] [format %.6f [lindex [dict get $record x2] 1]]
+} -result {-0.500000 0.300000}
+
 test model-nominal-window {at +1 V and nominal parameters the codes average 26/16 over 16 periods} -body {
     # A window's codes less the charge term 4 Rfb1 C1 dx1/(VREF Ts) make 26 exactly
     # (the window identity), though one window in four reads a code more or fewer.

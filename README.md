@@ -110,6 +110,8 @@ list.
 | `make gds` | draws the first integrator in Magic into `build/gds/krimo_int1.gds` (part of `make all`) |
 | `make png` | the layout picture in `doc/krimo_int1_layout.png` |
 | `make loop` | the behavioural loop's design sweep (SNDR against RC, window shares at DC), about 4 minutes, into `build/loop/loop.md` |
+| `make model` | the real-number model's figures at the nominal parameters of `tests/cases/model_nominal.txt` (SNDR, A-weighted dynamic range, idle and -60 dBFS noise, window share and transfer at DC), about 80 s of one core, into `build/model/nominal` |
+| `make -j2 model-sweep` | the model's design sweeps (SNDR against amplitude and against the RC factors, the spectrum at -1 dBFS), into `build/model/sweep.md` and `doc/model_spectrum.png` |
 | `make -j6 crossed` | each block's shortest bench at the crossed corners of `corners/crossed.toml`, into `build/crossed/crossed.md` |
 | `make wake-mismatch` | the wake bench over 8 mismatch samples at tt, a row per sample |
 | `make dc-ramp` | the dc bench after a 100 µs AVDD ramp with en tied high |
@@ -125,8 +127,9 @@ list.
 | `spice/` | the levels above: quantizer, logic wrapper, top level |
 | `layout/` | the first integrator's Magic script and its GDS and picture helpers |
 | `rtl/` | the code-to-PWM logic in SystemVerilog |
+| `model/` | the real-number model of the loop in SystemVerilog, one module a block, with its testbench |
 | `benches/` | ngspice testbenches |
-| `scripts/` | Tcl: netlisting, measurements, the behavioural loop, extraction folding |
+| `scripts/` | Tcl: netlisting, measurements, the behavioural loop and the model's runs, extraction folding |
 | `corners/` | the crossed corners, run outside CI |
 | `tests/` | tcltest files, the RTL testbenches, test inputs and planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

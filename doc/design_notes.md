@@ -1099,3 +1099,216 @@ real offset the idle loop toggles in ±1 pairs and a window that splits a pair
 reads one code, 1.92 % (review R4). Four samples miss the 20 µs wake-up time, two
 of them for good. The corner runs are symmetric and cannot show it. The misses
 are listed, and a chopped ota1 remains the cure we would build next.
+
+## The real-number model
+
+The model in `model/` runs the loop in Icarus at a small fraction of the
+transistors' cost, so that the SNDR, the dynamic range and the long records can
+be taken from it. Each block is one SystemVerilog module with real-valued
+signals, and the logic inside is `rtl/krimo_pwm.sv` itself, unchanged, wired
+through its in and out vectors.
+
+| module | what it models |
+|---|---|
+| `krimo_int_model` | one fully differential integrator: its input resistors, C after the trim, the ota's DC gain and the closed loop's pole, clipping at the swing; instanced as int1 and int2 |
+| `krimo_quant_model` | eight comparators strobed by clk_q, each against its own threshold with hysteresis, th[7:0] 5 ns after the strobe |
+| `krimo_drv_model` | the four drivers on VREF with Ron, each edge at its 50 % crossing rise_ns or fall_ns after the logic's |
+| `krimo_model` | the wiring, krimo_pwm, the thermal noise, and a replica answer that makes the SAR end on code 4 |
+| `tb_krimo_model` | the testbench: 16 MHz clock, DC or sine input, parameters as plusargs, the record |
+
+The parameters are the contract's dict (`tests/cases/model_nominal.txt`), read
+and checked by `scripts/model_run.tcl`, which also builds the model into a
+folder of its own and reads the record back.
+
+### Equations
+
+Every integrator input is a voltage behind a resistor, taken differentially, so
+one side's conductance G is 1/Rin + 1/Rfb (+ 1/R12 for int2), where Rfb stands
+for the two 2Rfb legs of a side. With the drive I = Σ v_k/R_k, the ota's gain a0
+and its loop's unity-gain frequency ugb,
+
+    C (1 + 1/a0) dy/dt = I(t) - G y / a0
+    τ dx/dt = y - x,        τ = 1 / (2π ugb)
+
+and y is held at ±swing. x is the output that the next block sees. Between two
+events I is affine, I = α + β s, so with λ = -G/(a0 C (1 + 1/a0)), μ = -1/τ and
+E_k(l, s) the k-fold integral of exp(l u) (E_0 = exp(l s)),
+
+    y(s) = y0 E_0(λ) + a E_1(λ) + b E_2(λ)
+    x(s) = x0 E_0(μ) + Σ_k c_k (E_k(λ) - E_k(μ)) / (τ (λ - μ)),   c = (y0, a, b)
+
+with a and b the drive over C (1 + 1/a0). The model evaluates these at each
+event (a clock edge, a driver edge or a change of the input), first with the
+inputs that held since the last event and then takes the new ones. There is no
+fixed time step. The integrators advance at every clock edge, so that x1 and x2
+are current where the quantizer strobes and the record reads them. The small
+arguments go through the series of E_1 and E_2, because the closed form cancels
+there (λ s is about 1e-3 at 40 dB of gain, which is why the parameter check
+stops at 40 dB).
+
+The drives are piecewise constant (the PWM pins, the input held over each half
+slot at its value in the middle of the half slot, the noise), except x1 into
+int2, which is taken as the straight line between its values at the interval's
+two ends. The true x1 bends after every driver edge with the time constant τ1.
+For one edge that changes x1's slope by Δ = VREF/(Rfb1 C1) = 4.9 MV/s and an
+interval T = 29.75 ns after it, the chord's area error is Δ τ1 (T/2 - τ1), which
+moves x2 by 0.16 mV (τ1 = 3.5 ns, R12 C2 = 1.23 µs). Rising and falling edges
+give it opposite signs and equal intervals, so it does not build up. Against a
+fine RK4 of the four states with the same codes, x2 at the period starts of a
+12-period run at +1 V stays within 0.11 mV and x1 within 2e-8 V (a scratch
+script, noise off). That is 0.04 % of the 250 mV step between thresholds.
+
+Each driver output drives one 2Rfb1 leg and one 2Rfb2 leg (32.68 kΩ together)
+into a virtual ground at VCM, so Ron puts the pin at VCM ± (VREF/2)·Rload/(Rload +
+Ron), 0.96 mV inside the rails at 25 Ω, and the legs carry exactly the current
+of Ron in series with them. The integrators take (outp - outn + outn_b -
+outp_b)/2 behind one Rfb, so an edge skew between a pin and its complement shows
+as it does in the circuit.
+
+The thermal noise is a Gaussian held over each half slot h = 31.25 ns, added to
+the input of int1. Its one-sided density at low frequency is 2σ²h, so σ =
+noise_nv / sqrt(2h), 0.28 mV at 70 nV/√Hz. It comes from the standard's
+`$dist_normal` with the plusarg seed. The comparators sample x2 at the rising
+edge of clk_q; a comparator's threshold is th_k + hyst_v/2 after a high decision
+and th_k - hyst_v/2 after a low one, as the cmp_offset bench measures it. The
+thresholds are taken as measured and do not scale with vref_v.
+
+The model's en rises 1.4 µs after power-on, so the 48-clock hold ends and the
+loop starts at 4.5 µs, and a period starts at 8 µs where the dc bench's window
+opens. The record holds a line a period: its start, the code played (counted
+from pwm_p and pwm_n in the middle of each half slot), x1 and x2 at its start,
+and the mean of outp - outn over it. The window transfer is then read as the dc
+bench reads it, y/G - Rin·C1·Δx1/Tw with the plan's Rin and C1 over the 16
+periods from 8 µs.
+
+In the ideal limit (a0 of 250 dB, a pole at 10 THz, no Ron, edges or noise) the
+model plays the behavioural loop's codes at 0.7 V for 200 periods, and its states
+follow an exact half-slot replay within 1e-7 V (tests/model.test).
+
+### Figures at nominal parameters
+
+`make model` runs `model::figures` on the nominal dict, seed 1. The record
+lengths are 1024 settling periods and then 65 536 periods for the -1 dBFS tone
+(bin 33, 1007.0801 Hz), 32 768 for the -60 dBFS tone (bin 16, 976.5625 Hz) and
+for idle, and 4 143 periods at ±1 V (32 to settle, then the 4 096 window
+positions of loop::window_share). One call took 82 s of one core on this
+machine.
+
+| figure | model | note |
+|---|---|---|
+| sndr_db, -1 dBFS, 20 Hz to 20 kHz | 87.4 dB | behavioural loop 87.6 dB (87.2 to 88.1 over four phases) |
+| dr_a_db (AES17, -60 dBFS tone, A-weighted) | 92.1 dB | stretch row 100 dB |
+| idle noise | -78.5 dBFS, 169 µVrms | see below |
+| noise and distortion at -60 dBFS | -85.5 dBFS, 74.6 µVrms | |
+| window_share_pct at +1 V / -1 V | 29.1 % / 28.1 % | behavioural loop 27 % at a 0.1 % gain error |
+| transfer_pct at -1, 0, +1 V | -0.00019, -0.00033, -0.00047 % FS | signed |
+
+The plan's 88.8 dB was a single record whose treatment of the band's bottom and
+the harmonics it did not state. The behavioural loop, with the same measurement
+as the model, gives 87.6 dB, and the model's 87.4 dB is within the 0.9 dB that
+the starting phase alone spans there. The thermal noise (9.9 µVrms in band,
+-103 dBFS) adds nothing visible to the quantization noise near -88 dBFS, and a0,
+the poles and Ron move the figure by less than the phase does.
+
+The transfer at ±1 V is tiny because the dc estimator is exact for this model
+but for the leak of the finite gain: it reads Ron's drop at the pins, and Rin·C1
+is nominal. The dc bench drives the input through 10 Ω a side, which is a gain
+error of -0.05 %. With gain_error -5e-4 the model reads -0.025 and +0.025 % FS
+at ±1 V (a scratch call of `model::run` and `model::transfer`, 40 periods, seed
+1), against the transistors' 0.031 % at tt, so a match bench must give the model
+the bench's source.
+
+The idle noise is higher than at -60 dBFS. At idle the mid-tread quantizer
+leaves x2 inside ±125 mV for most periods, and the loop plays code 0 until the
+noise has walked x2 to a threshold. It then plays a -1, +1 or +1, -1 doublet:
+all 798 non-zero codes of the idle record come as 399 such doublets, 84 periods
+apart on average and 29 to 35 periods apart in 55 % of cases (57 to 69 kHz). The
+noise that moves their spacing lands in the band. A -60 dBFS tone dithers this
+away, so the dynamic range comes out at 92.1 dB, near the plan's 91 dB.
+
+### Sweeps
+
+`make -j2 model-sweep` (20 minutes on two cores) writes these, seed 1.
+
+![Model spectrum at -1 dBFS](model_spectrum.png)
+
+The spectrum at -1 dBFS (above) comes from the 65 536-period record of the
+amplitude sweep. `scripts/model_plot.tcl` draws it pixel by pixel and writes
+the PNG with Tcl's zlib, since the machine has no plotting library (klayout's
+python has numpy but not matplotlib, and Tk needs a display).
+
+| amplitude (dBFS) | -100 | -80 | -60 | -40 | -20 | -10 | -6 | -3 | -2 | -1 | 0 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| SNDR (dB) | -20.0 | 4.1 | 25.9 | 49.3 | 68.9 | 79.2 | 84.2 | 86.6 | 86.1 | 87.4 | 88.5 |
+
+(Phase 0; the sweep's table has every 10 dB.) SNDR at -1 dBFS against the RC
+factors, mean over starting phases 0 and 1.5 rad with their range:
+
+| factor | both RC (dB) | rc2 alone (dB) | behavioural loop, both (dB) |
+|---|---|---|---|
+| 0.75 | | 88.9 (88.9 to 89.0) | 86.5 at 0.76 |
+| 0.8 | 88.5 (88.5 to 88.5) | 88.9 (88.8 to 89.0) | 89.6 at 0.82 |
+| 0.85 | 89.4 (89.0 to 89.9) | | |
+| 0.87 | | 89.0 (88.7 to 89.3) | |
+| 0.9 | 89.3 (88.6 to 90.0) | | 89.7 |
+| 0.95 | 88.1 (87.5 to 88.8) | | 89.2 |
+| 1.0 | 87.4 (87.4 to 87.5) | 87.4 (87.4 to 87.5) | 87.6 |
+| 1.05 | 85.8 (85.1 to 86.5) | | 86.3 |
+| 1.1 | 84.4 (84.3 to 84.4) | | 84.3 |
+| 1.15 | 82.8 (82.5 to 83.1) | 85.3 (85.2 to 85.5) | |
+| 1.2 | 82.2 (81.8 to 82.5) | | |
+| 1.25 | 82.2 (82.1 to 82.2) | | 81.5 at 1.24 |
+| 1.3 | | 84.5 (84.2 to 84.7) | |
+| 1.5 | | 84.4 (84.2 to 84.7) | |
+
+The model follows the behavioural loop within about 1 dB. It falls below 85
+dB once both RC products are about 8 % long, so the trim's ±5 % leaves 0.8 dB
+(85.8 dB at ×1.05). A slip in C2 alone that makes it smaller does no harm down to
+×0.75 (about 89 dB, since a smaller C2 raises a1 and a2). One that makes it
+larger costs SNDR: at ×1.15 it is 85.3 dB, just above the row, and at ×1.3 and
+×1.5 it is 84.5 and 84.4 dB, below it. So the C2 slip that fails the row at tt
+is one that adds 30 % or more, for example a bank bit wired to twice its weight
+at a code that sets it, and a fault that moves a figure of the model should be
+aimed there.
+
+### Tests and the logic bench
+
+`tests/model.test` checks the A-weighting at 1 kHz, 100 Hz and 10 kHz, the
+spectrum's scale on a full-scale tone and on seeded white noise, the dynamic
+range on a tone in known noise, the transfer against `measure::dc_figures` on
+the same waveforms, missing, extra, garbled and unordered parameter files,
+garbled and truncated records, the ideal limit above, int1's first period
+against an RK4 of its two equations at 60 dB and 10 MHz, the pins with Ron of 25
+and 50 Ω, clipping of both integrators, and the window identity at +1 V: over
+three 16-period windows from 8 µs, the codes less the charge term 4·Rfb1·C1·Δx1
+/(VREF·Ts) make 26 within 0.05 codes, and 128 periods hold 8·26 codes within
+one. The bare window at 8 µs sums to 25 with seed 1, which is one of the slipped
+windows the share counts.
+
+`tests/logic/tb_krimo_model.sv` runs the model with a full-scale 15.6 kHz sine
+over two enables and checks in every half slot that pwm_p and pwm_n play the
+code that th carried at the end of the period before (4+q and 4-q slots,
+centred), that pwm_pb and pwm_nb are their complements, that nothing plays
+during the hold, and that the hold is 48 clocks. `scripts/logic.tcl` adds its
+failures to those of tb_krimo_pwm. The planted hold_off_by_one patch, applied to
+a copy of the tree, gives 1 123 failures in tb_krimo_pwm and 8 750 in this bench.
+The model and both benches lint in `verilator --lint-only --timing` with
+-Wno-ZERODLY (the driver delays are parameters at run time).
+
+### Failures met
+
+**Every seed gave the same noise.** krimo_model copied the seed port at time 0,
+before the testbench's initial block had read the plusarg, so every run drew
+from seed 0. The state now follows the port whenever it changes. The sweeps and
+figures above were all run after the fix.
+
+**The first build took 1.45 ms a period**, which would have made one figures
+call about five minutes. Automatic functions (Icarus allocates a frame a call),
+the 64-bit generator for the noise and recomputing the exponentials at every
+event were the cost. Static functions, `$dist_normal`, keeping the expansions of
+the last four interval lengths (a half slot and its parts before and after the
+driver edges) and a bound that skips the clipping search when y cannot reach a
+rail brought it to 0.54 ms a period (4 000 periods at +1 V in 2.2 s).
+
+**Icarus takes no inout arguments in functions**, so the generator's state is a
+module variable.
