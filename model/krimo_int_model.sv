@@ -35,7 +35,10 @@ module krimo_int_model #(
     // closed loop's pole at the unity-gain frequency, and y is held at +-swing.
     // Over the interval from the last advance I is affine, I = alpha + beta s: v_in
     // and v_fb are constant and v_stage, the previous integrator's output, is taken
-    // as the straight line between its values at the two ends. With lambda = -G /
+    // as the straight line between its values at the two ends. int1's output bends
+    // for a few tau after each driver edge, so the chord moves x2 by up to about
+    // 0.16 mV an edge at nominal values, with opposite signs on rising and falling
+    // edges. With lambda = -G /
     // (a0 C (1 + 1/a0)), mu = -1/tau and E_k(l, s) = integral over u from 0 to s of
     // exp(l u) (s - u)^(k-1) / (k-1)! (E_0 = exp(l s)):
     //
@@ -194,6 +197,7 @@ module krimo_int_model #(
         end
     endtask
 
+    // every change of advance brings the state to now
     always @(advance) begin
         real now, span, alpha, beta, stage_now;
         now = $realtime;
