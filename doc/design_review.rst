@@ -40,21 +40,22 @@ run that covers it. A covering run that is not built yet is listed in
      - 3-bit C1 and C2 banks trimmed by a replica SAR during the hold
        (krimo_rctune, krimo_cmpt, the SAR in krimo_pwm).
      - tune bench at every corner and over 8 mismatch samples (rows
-       ``tune_residual`` and ``tune_residual_mismatch``); model bench at four
-       corners (pending).
+       ``tune_residual`` and ``tune_residual_mismatch``); the model bench's
+       ``sndr`` row at four corners with the measured rc1 and rc2 factors.
    * - R4
      - Real offsets above about 0.25 mV make the idle loop toggle in ±1 pairs,
        so the 1 % wake criterion may never settle.
      - medium
      - None inside the corner rows, which are symmetric. A chopped ota1 is
        later work.
-     - ``wake_pop_mismatch`` row (8 samples), and a recorded mismatch sweep
-       of the wake bench (pending).
+     - ``wake_pop_mismatch`` row (8 samples); ``make wake-mismatch`` per
+       sample (design notes); ``make model-idle`` (idle tones at the twelve
+       measured offsets).
    * - R5
      - Quantization noise (about 30 µVrms in band) exceeds the thermal floor.
      - medium
      - The datasheet gives the .noise figure and the model's idle noise apart.
-     - noise bench; model bench (pending).
+     - noise bench; model bench (``idle_uvrms``, ``minus60_uvrms``).
    * - R6
      - About 60 whole-macro runs would take CI far past 30 minutes.
      - medium
@@ -74,7 +75,7 @@ run that covers it. A covering run that is not built yet is listed in
      - en clears the logic asynchronously and every analog enable comes from
        the logic's en_a.
      - cosim bench (power-down after en falls, full hold after it rises);
-       logic bench glitch case (pending).
+       logic bench glitch case (``tb_krimo_pwm``).
    * - R9
      - In power-down the input source feeds the grounded drivers through Rin
        and Rfb, about 62 µA.
@@ -109,16 +110,18 @@ run that covers it. A covering run that is not built yet is listed in
      - Pulses of odd codes have edges on half slots, which one clock edge
        cannot place, so odd codes carry a Ts/16 delay error.
      - high
-     - Odd-code edges launch from the falling clock edge; the flow must time
-       these half-cycle paths.
-     - cosim bench prints the worst centring error of every code.
+     - Odd-code edges launch from the falling clock edge; the flow times
+       these half-cycle paths, with no exception.
+     - cosim bench prints the worst centring error of every code; flow
+       bench (``flow_slack_slow``, ``flow_slack_fast``).
    * - S4
      - Rise/fall skew of 0.3 ns leaves a differential error at codes ±4 that
        the complementary feedback cancels, so the loop never corrects it.
      - medium
      - The rise/fall delay difference from the logic to outp and outn is
-       held to 0.1 ns; the model takes the measured delays (later work).
-     - drv bench prints the rise/fall difference through lsref and drv.
+       held to 0.1 ns; the model takes the measured rise and fall delays.
+     - drv bench prints the rise/fall difference through lsref and drv; the
+       model bench measures ``rise_ns`` and ``fall_ns`` at each corner.
    * - S5
      - The tuning comparator had no block, and its only clock is off during
        the hold, so the SAR would end at code 0 or 7.
@@ -140,8 +143,8 @@ run that covers it. A covering run that is not built yet is listed in
        falls to 81.6 dB at RC ×1.24.
      - high
      - No resonator, operating point at nominal RC, trim within ±5 %.
-     - ``make loop`` (SNDR against RC); ``tune_residual`` rows; model
-       ``sndr`` row (pending).
+     - ``make loop`` (SNDR against RC); ``tune_residual`` rows; the model's
+       ``sndr`` row at every corner; ``make model-sweep`` (SNDR against RC).
    * - L3
      - A SAR from clock 48 and a 104-clock hold start the loop 7.8 µs after
        power-on, so the 8 µs window holds the start-up.
@@ -180,7 +183,8 @@ run that covers it. A covering run that is not built yet is listed in
      - high
      - The literal ``dc`` row is reported as it comes; ``transfer_pct``
        judges the main function.
-     - dc bench at every corner; ``make loop`` window shares.
+     - dc bench at every corner; ``make loop`` window shares; the model bench
+       prints ``window_share_pct`` at each corner's measured parameters.
    * - L9
      - With en tied high and a 100 µs AVDD ramp the SAR runs on a dead AVDD
        and keeps code 000 or 111.

@@ -3,6 +3,7 @@
 MODEL_BUILD := build/model
 MODEL_PARAMS := tests/cases/model_nominal.txt
 MODEL_PARTS := amplitude rc rc2
+MODEL_TT := tests/cases/model_tt.txt
 
 .PHONY: model model-sweep model-force
 
@@ -21,3 +22,10 @@ $(MODEL_BUILD)/sweep/%.md: model-force | deps
 	rm -rf $(MODEL_BUILD)/sweep/$*
 	tclsh scripts/model_sweep.tcl $* $(MODEL_PARAMS) $(MODEL_BUILD)/sweep/$*
 	cp $(MODEL_BUILD)/sweep/$*/$*.md $@
+
+# idle tones at the offset row's twelve measured offsets, with the parameters measured at tt
+.PHONY: model-idle
+
+model-idle: deps
+	rm -rf $(MODEL_BUILD)/idle
+	tclsh scripts/model_sweep.tcl idle $(MODEL_TT) $(MODEL_BUILD)/idle

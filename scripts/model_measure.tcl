@@ -145,6 +145,32 @@ proc ::model::noise_figures {record rate frequency vref} {
     return $figures
 }
 
+# Largest in-band tone of an idle record: the bin from low to high (leaving out bins 0
+# to 2) with the most power, summed over it and its two neighbours as the Hann window
+# spreads it, in dBFS against a full-scale sine
+proc ::model::largest_tone {record rate vref {low 20.0} {high 20000.0}} {
+    set powers [model::power_spectrum $record]
+    set count [llength $record]
+    set resolution [expr {double($rate) / $count}]
+    set first [expr {max(int(ceil($low / $resolution)), 3)}]
+    set last [expr {int(floor($high / $resolution))}]
+    if {$last < $first + 2} {
+        error "model: the band holds no bins at $resolution Hz"
+    }
+    set best $first
+    for {set k $first} {$k <= $last} {incr k} {
+        if {[lindex $powers $k] > [lindex $powers $best]} {
+            set best $k
+        }
+    }
+    set power [expr {[lindex $powers [expr {$best - 1}]] + [lindex $powers $best] + [lindex $powers [expr {$best + 1}]]}]
+    if {!($power > 0)} {
+        error "model: no power in the band"
+    }
+    return [dict create frequency [expr {$best * $resolution}] \
+        tone_dbfs [expr {10.0 * log10($power / [model::full_scale_power $vref])}]]
+}
+
 # AES17 dynamic range from a record of a -60 dBFS tone: its ratio to the A-weighted
 # noise and distortion, plus 60 dB
 proc ::model::dynamic_range_a {record rate frequency} {

@@ -1,7 +1,8 @@
 # Design sweeps of the real-number model, one part a call, written as markdown
 # usage: tclsh scripts/model_sweep.tcl PART PARAMETERS FOLDER
 #   PART is amplitude (SNDR against amplitude, and the spectrum at -1 dBFS), rc (both
-#   RC factors together) or rc2 (rc2_factor alone); FOLDER takes the runs and PART.md
+#   RC factors together), rc2 (rc2_factor alone) or idle (idle tones at the offsets of
+#   model_offsets.txt beside the parameter file); FOLDER takes the runs and PART.md
 
 source [file join [file dirname [file normalize [info script]]] model_measure.tcl]
 
@@ -92,8 +93,35 @@ switch -- $part {
             emit "| $factor | [sndr_phases $params rc2_$factor] |"
         }
     }
+    idle {
+        # the whole macro's offsets as the offset row's mismatch samples measured them
+        set handle [open [file join [file dirname $path] model_offsets.txt]]
+        set offsets {}
+        foreach line [split [read $handle] \n] {
+            regsub {#.*} $line {} line
+            lappend offsets {*}[regexp -all -inline {\S+} $line]
+        }
+        close $handle
+        if {[llength $offsets] == 0} {
+            error "model_sweep: no offsets in model_offsets.txt"
+        }
+        set idle_count $model::noise_periods
+        emit "Idle tones with the measured offsets: $idle_count periods after $settle, largest in-band bin and its neighbours, parameters of [file tail $path]."
+        emit ""
+        emit "| offset (mV) | largest tone (dBFS) | at (Hz) | in-band noise (dBFS) |"
+        emit "|---|---|---|---|"
+        foreach offset $offsets {
+            set record [model::run $folder $nominal [list dc [expr {1e-3 * $offset}]] \
+                [expr {$settle + $idle_count}] 1 idle_$offset]
+            set codes [lrange [dict get $record codes] $settle end]
+            set tone [model::largest_tone $codes $rate [dict get $nominal vref_v]]
+            set noise [model::noise_figures $codes $rate "" [dict get $nominal vref_v]]
+            emit [format "| %+.3f | %.1f | %.0f | %.1f |" $offset [dict get $tone tone_dbfs] \
+                [dict get $tone frequency] [dict get $noise noise_dbfs]]
+        }
+    }
     default {
-        puts stderr "model_sweep.tcl: part '$part' is none of amplitude, rc, rc2"
+        puts stderr "model_sweep.tcl: part '$part' is none of amplitude, rc, rc2, idle"
         exit 2
     }
 }

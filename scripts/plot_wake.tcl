@@ -2,7 +2,7 @@
 # usage: tclsh scripts/plot_wake.tcl FOLDER_WITH_WAKE_DAT OUTPUT.png
 
 source [file join [file dirname [info script]] measure.tcl]
-source [file join [file dirname [info script]] plot.tcl]
+source [file join [file dirname [info script]] chart.tcl]
 
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh scripts/plot_wake.tcl FOLDER OUTPUT.png"
@@ -66,7 +66,7 @@ lappend reset [expr {1e6 * [lindex $times end]}] $last_rst
 set steps [lrange $steps 2 end]
 set reset [lrange $reset 2 end]
 
-plot::chart $output [list \
+chart::chart $output [list \
     [dict create name "outp duty (%)" points $duty_p style dots] \
     [dict create name "outn duty (%)" points $duty_n] \
     [dict create name "16-period average x 10 (% FS)" points $sliding] \

@@ -66,6 +66,27 @@ test noise-vref {the input-referred noise scales with VREF and the dBFS with its
         [format %.3f [expr {[dict get $high noise_dbfs] - [dict get $low noise_dbfs]}]]
 } -result {2.0000 6.021}
 
+test largest-tone {the larger of two tones wins in both orders, at its level in dBFS} -body {
+    set count 4096
+    set rate 2e6
+    set full [expr {sqrt(2.0 * [model::full_scale_power 2.5])}]
+    set result {}
+    foreach {first second} {0.01 0.001 0.001 0.01} {
+        set record {}
+        for {set n 0} {$n < $count} {incr n} {
+            lappend record [expr {$full * ($first * sin(2 * acos(-1) * 20 * $n / $count) \
+                + $second * sin(2 * acos(-1) * 30 * $n / $count))}]
+        }
+        set tone [model::largest_tone $record $rate 2.5]
+        lappend result [format %.0f [dict get $tone frequency]] [format %.1f [dict get $tone tone_dbfs]]
+    }
+    set result
+} -result {9766 -40.0 14648 -40.0}
+
+test largest-tone-garbled {a record with a word in it fails} -body {
+    model::largest_tone [lrepeat 64 0.5 x] 2e6 2.5
+} -returnCodes error -match glob -result {model: *}
+
 test dynamic-range {a -60 dBFS tone in known noise: A-weighted ratio plus 60 dB} -body {
     # the weights summed over the band's noise bins give the expected A-weighted noise
     set count 65536

@@ -1,6 +1,6 @@
 # Small line charts for the datasheet, drawn by ImageMagick from an MVG script
 
-namespace eval ::plot {
+namespace eval ::chart {
     variable width 640
     variable height 400
     variable margin {70 20 30 55}
@@ -8,9 +8,9 @@ namespace eval ::plot {
 }
 
 # Round steps of 1, 2 or 5 times a power of ten, about count of them over low to high
-proc ::plot::ticks {low high {count 6}} {
+proc ::chart::ticks {low high {count 6}} {
     if {!($high > $low)} {
-        error "plot: empty range $low to $high"
+        error "chart: empty range $low to $high"
     }
     set raw [expr {($high - $low) / $count}]
     set power [expr {10.0 ** floor(log10($raw))}]
@@ -28,7 +28,7 @@ proc ::plot::ticks {low high {count 6}} {
     return $ticks
 }
 
-proc ::plot::label {value} {
+proc ::chart::label {value} {
     set text [format %.6g $value]
     if {[string match *e* $text]} {
         set text [format %.3g $value]
@@ -39,13 +39,13 @@ proc ::plot::label {value} {
 # Draw series (each a dict with name, points {x y x y ...} and optionally style line or
 # dots) into a PNG at path. options: title, xlabel, ylabel, xrange, yrange, xlog and
 # legend (top-right, top-left, bottom-right or bottom-left).
-proc ::plot::chart {path series args} {
+proc ::chart::chart {path series args} {
     variable width
     variable height
     variable margin
     variable colours
     if {[auto_execok convert] eq ""} {
-        error "plot: ImageMagick's convert is not on PATH"
+        error "chart: ImageMagick's convert is not on PATH"
     }
     set options [dict merge {title {} xlabel {} ylabel {} xrange {} yrange {} xlog 0 legend top-right} $args]
     set xlog [dict get $options xlog]
@@ -56,11 +56,11 @@ proc ::plot::chart {path series args} {
     foreach line $series {
         set points [dict get $line points]
         if {[llength $points] < 2 || [llength $points] % 2} {
-            error "plot: series '[dict get $line name]' has no x y pairs"
+            error "chart: series \"[dict get $line name]\" has no x y pairs"
         }
         foreach {x y} $points {
             if {$xlog && $x <= 0} {
-                error "plot: x $x on a log axis"
+                error "chart: x $x on a log axis"
             }
             lappend xs [expr {$xlog ? log10($x) : $x}]
             lappend ys $y
@@ -86,8 +86,8 @@ proc ::plot::chart {path series args} {
     lassign $margin left top right bottom
     set plot_width [expr {$width - $left - $right}]
     set plot_height [expr {$height - $top - $bottom}]
-    set mapx [list apply {{x low high left span} {expr {$left + ($x - $low) / ($high - $low) * $span}}}]
-    set mapy [list apply {{y low high top span} {expr {$top + ($high - $y) / ($high - $low) * $span}}}]
+    set mapx [list apply {{x low high left span} {expr {$left + double($x - $low) / ($high - $low) * $span}}}]
+    set mapy [list apply {{y low high top span} {expr {$top + double($high - $y) / ($high - $low) * $span}}}]
 
     set draw [list "viewbox 0 0 $width $height" "fill white rectangle 0,0 $width,$height" \
         "font DejaVu-Sans" "font-size 12" "stroke-antialias 1"]
@@ -99,19 +99,19 @@ proc ::plot::chart {path series args} {
             lappend xticks $decade
         }
     } else {
-        set xticks [plot::ticks $xlow $xhigh]
+        set xticks [chart::ticks $xlow $xhigh]
     }
     foreach tick $xticks {
         set x [{*}$mapx $tick $xlow $xhigh $left $plot_width]
         lappend draw "stroke #d0d0d0 stroke-width 1 line $x,$top $x,[expr {$top + $plot_height}]"
-        set text [expr {$xlog ? [plot::label [expr {10.0 ** $tick}]] : [plot::label $tick]}]
-        lappend draw "stroke none fill black text [expr {$x - 4 * [string length $text]}],[expr {$top + $plot_height + 16}] '$text'"
+        set text [expr {$xlog ? [chart::label [expr {10.0 ** $tick}]] : [chart::label $tick]}]
+        lappend draw "stroke none fill black text [expr {$x - 4 * [string length $text]}],[expr {$top + $plot_height + 16}] \"$text\""
     }
-    foreach tick [plot::ticks $ylow $yhigh] {
+    foreach tick [chart::ticks $ylow $yhigh] {
         set y [{*}$mapy $tick $ylow $yhigh $top $plot_height]
         lappend draw "stroke #d0d0d0 stroke-width 1 line $left,$y [expr {$left + $plot_width}],$y"
-        set text [plot::label $tick]
-        lappend draw "stroke none fill black text [expr {$left - 8 - 7 * [string length $text]}],[expr {$y + 4}] '$text'"
+        set text [chart::label $tick]
+        lappend draw "stroke none fill black text [expr {$left - 8 - 7 * [string length $text]}],[expr {$y + 4}] \"$text\""
     }
     lappend draw "stroke black stroke-width 1 fill none rectangle $left,$top [expr {$left + $plot_width}],[expr {$top + $plot_height}]"
 
@@ -155,14 +155,14 @@ proc ::plot::chart {path series args} {
     set index 0
     foreach line $series {
         set colour [lindex $colours [expr {$index % [llength $colours]}]]
-        lappend draw "stroke none fill $colour text [expr {$box_left + 8}],[expr {$box_top + 17 + 16 * $index}] '[dict get $line name]'"
+        lappend draw "stroke none fill $colour text [expr {$box_left + 8}],[expr {$box_top + 17 + 16 * $index}] \"[dict get $line name]\""
         incr index
     }
 
     # titles
-    lappend draw "stroke none fill black font-size 14 text $left,[expr {$top - 4}] '[dict get $options title]'"
-    lappend draw "font-size 12 text [expr {$left + $plot_width / 2 - 4 * [string length [dict get $options xlabel]]}],[expr {$height - 12}] '[dict get $options xlabel]'"
-    lappend draw "push graphic-context translate 16,[expr {$top + $plot_height / 2 + 4 * [string length [dict get $options ylabel]]}] rotate -90 text 0,0 '[dict get $options ylabel]' pop graphic-context"
+    lappend draw "stroke none fill black font-size 14 text $left,[expr {$top - 4}] \"[dict get $options title]\""
+    lappend draw "font-size 12 text [expr {$left + $plot_width / 2 - 4 * [string length [dict get $options xlabel]]}],[expr {$height - 12}] \"[dict get $options xlabel]\""
+    lappend draw "push graphic-context translate 16,[expr {$top + $plot_height / 2 + 4 * [string length [dict get $options ylabel]]}] rotate -90 text 0,0 \"[dict get $options ylabel]\" pop graphic-context"
 
     # ImageMagick's policy here refuses -draw @file, so the script goes through a pipe
     exec convert mvg:- $path << [join $draw \n]

@@ -39,11 +39,14 @@ Magic, and every bench that holds it simulates its extracted netlist.
 
 ## Results
 
-Figures from the `signoff run signoff/krimo.toml` of 2026-12-20 on this revision
-(four locked corners, fixed-seed mismatch where a row asks for it). The first
-integrator is simulated from its extracted layout (Magic's extraction with its
-fingers folded back into multi-finger transistors), every other block from its
-schematic, and nothing yet from the model.
+The datasheet, `doc/datasheet.md`, describes the macro for its users with every
+row, its typical and worst figure and its curves. The figures below are from the
+`signoff run signoff/krimo.toml` of this revision (four locked corners, fixed-seed
+mismatch where a row asks for it). The first integrator is simulated from its
+extracted layout (Magic's extraction with its fingers folded back into
+multi-finger transistors), every other block from its schematic. The model rows
+come from the real-number SystemVerilog model, whose parameters the model bench
+measures on the block benches at the same corner.
 
 | row | limit | worst figure | where | netlist | status |
 |---|---|---|---|---|---|
@@ -62,18 +65,26 @@ schematic, and nothing yet from the model.
 | wake_pop | ≤ 2 % FS | 9e-6 % FS | slow_cold | int1 extracted | met |
 | wake_pop_mismatch, 8 samples | ≤ 2 % FS | 1.93 % FS | tt, sample 2 | int1 extracted | met |
 | pd_current | ≤ 2 µA | 0.62 µA | fast_hot | int1 extracted | met |
-| logic_bench, logic_reset | 0 | 0 | RTL | | met |
+| sndr (model.sndr_db, 1 kHz at -1 dBFS) | ≥ 85 dB | 86.1 dB | slow_cold (tt 86.9) | model, parameters with int1 extracted | met |
+| model_match (match.dc_pct) | ≤ 0.5 % FS | 0.0005 % FS | tt | model against int1 extracted | met |
+| logic_bench (RTL bench and the bench around the model), logic_reset | 0 | 0 | RTL | | met |
+| flow_violations | 0 | 0 | routed logic | | met |
+| flow_slack_slow, flow_slack_fast (5 % derate) | ≥ 0 ns | 0.292 ns, 0.123 ns | slow, fast | routed logic | met |
 | tune_residual (project row: int1's Rin·C1 after the SAR) | ±5 % | +4.6 % | slow_cold | extracted | met |
 | tune_residual_mismatch, 8 samples | ±5 % | +2.2 % | tt, sample 3 | extracted | met |
 | offset, stretch (dc.offset_mv, 3σ of 12 samples) | ±6 mV | -2.33 to +2.56 mV | tt | int1 extracted | met |
-| sndr, dr_a (model), model_match | ≥ 85 dB, ≥ 100 dB, ≤ 0.5 % | | | | not built, pending |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0 ns | | | | not built, pending |
+| dr_a, stretch (model.dr_a_db) | ≥ 100 dB | 92.1 dB | tt | model | missed, listed |
 
 `signoff run signoff/krimo_int1.toml` ends SIGNOFF PASS: no DRC violation in the
 kit's KLayout deck, LVS matched, 2998 fF of wiring, ota1_ugb 43.4 MHz at slow_hot
 on Magic's own extraction, and the planted layout fault caught. The block is 228 µm
 by 704.8 µm. The trim codes are 4 at tt, 2 at slow_cold, 1 at slow_hot and 7 at
 fast_hot, and the loop starts 4.2 to 4.8 µs after power-on (dc bench).
+
+The planted faults are caught: a Miller capacitor of int2 drawn a tenth of its
+size fails ota2_pm, C2's fixed part drawn with half its units fails the model's
+sndr row through the rc2 factor that the model bench measures on int2, an
+off-by-one hold fails the logic bench, and a layout slip in int1 fails LVS.
 
 Outside CI, each block's shortest bench ran at seven crossings of the
 specification's ranges (`make -j6 crossed`). The power-on reset at two of them
@@ -84,18 +95,19 @@ never, because with a real offset the idle loop toggles in ±1 pairs.
 
 The bare window average misses at two corners because one code in a 16-period
 window is 1.92 % of full scale, and which window the bench sees decides whether
-it reads 0 or up to about 2 %; `doc/design_notes.md` has the analysis. The
-figures at each corner, the pending list and the reasons are in `signoff/pending`
-and `doc/design_notes.md`.
+it reads 0 or up to about 2 %; the model reads 25 to 29 % of window positions off
+at the corners' measured parameters. `doc/design_notes.md` has the analysis, and
+`signoff/pending` lists every open figure with its reason.
 
 One 16 µs whole-macro transient (dc bench, tt) takes 3.4 minutes of one core
-against a plan of 3, and the whole signoff run of `signoff/krimo.toml` took 21
-minutes on 8 cores.
+against a plan of 3.
 
 ## Using it
 
 The project needs the machine's EDA tools on PATH (ngspice 45, xschem, Verilator,
-Icarus Verilog, tclsh) and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs
+Icarus Verilog, tclsh, Magic, KLayout, OpenROAD and Yosys), OpenROAD-flow-scripts
+under `$FLOW_HOME` and the IHP SG13G2 kit under `$PDK_ROOT`. The datasheet curves
+also need ImageMagick's `convert`. It also needs
 `signoff`, the sign-off command of this machine: it runs every bench at every locked
 corner and judges each figure against the specification. Only a run whose last line
 is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending
@@ -115,6 +127,9 @@ list.
 | `make -j6 crossed` | each block's shortest bench at the crossed corners of `corners/crossed.toml`, into `build/crossed/crossed.md` |
 | `make wake-mismatch` | the wake bench over 8 mismatch samples at tt, a row per sample |
 | `make dc-ramp` | the dc bench after a 100 µs AVDD ramp with en tied high |
+| `make flow` | the logic through the kit's stock OpenROAD flow into `build/flow`, on two cores (`FLOW_CORES`), about 1.5 minutes |
+| `make model-idle` | the model's idle tones at the twelve offsets that the offset row measured, with the parameters measured at tt |
+| `make curves` | the datasheet curves from their runs at tt (wake bench, match bench, model sweep) |
 | `make params CORNER=tt` | the real-number model's parameters from the block benches at one corner, about 2 minutes |
 
 `.ci/run` runs `make test` and then `signoff run` on every configuration in
@@ -129,6 +144,7 @@ list.
 | `layout/` | the first integrator's Magic script and its GDS and picture helpers |
 | `rtl/` | the code-to-PWM logic in SystemVerilog |
 | `model/` | the real-number model of the loop in SystemVerilog, one module a block, with its testbench |
+| `flow/` | the logic's configuration, constraints and hooks for the stock OpenROAD flow |
 | `benches/` | ngspice testbenches |
 | `scripts/` | Tcl: netlisting, measurements, the behavioural loop and the model's runs, extraction folding |
 | `corners/` | the crossed corners, run outside CI |
