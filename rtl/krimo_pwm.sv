@@ -12,11 +12,11 @@
 // tune comparator (clk_t) and keeps the bit when tune reports the replica above
 // its tap, which means the RC product is short.
 //
-// Timing exceptions for the flow:
+// Timing for the flow:
 //   - pwm_odd_p, pwm_odd_n and clk_t are clocked on the falling edge and take
-//     their inputs from rising-edge flops. These are half-cycle paths.
+//     their inputs from rising-edge flops. These half-cycle paths are timed.
 //   - en is asynchronous. It clears or presets every flop and gates the outputs
-//     combinationally, so en to any output is a false path.
+//     combinationally; the flow times its recovery, removal and output paths.
 
 module krimo_pwm (
     input  logic [10:0] in,   // {tune, th[7:0], en, clk}

@@ -66,7 +66,7 @@ measures on the block benches at the same corner.
 | wake_pop_mismatch, 8 samples | ≤ 2 % FS | 1.93 % FS | tt, sample 2 | int1 extracted | met |
 | pd_current | ≤ 2 µA | 0.62 µA | fast_hot | int1 extracted | met |
 | sndr (model.sndr_db, 1 kHz at -1 dBFS) | ≥ 85 dB | 86.1 dB | slow_cold (tt 86.9) | model, parameters with int1 extracted | met |
-| model_match (match.dc_pct) | ≤ 0.5 % FS | 0.0005 % FS | tt | model against int1 extracted | met |
+| model_match (match.dc_pct) | ≤ 0.5 % FS | 0.079 % FS | slow_cold (tt 0.0005) | model against int1 extracted | met |
 | logic_bench (RTL bench and the bench around the model), logic_reset | 0 | 0 | RTL | | met |
 | flow_violations | 0 | 0 | routed logic | | met |
 | flow_slack_slow, flow_slack_fast (5 % derate) | ≥ 0 ns | 0.292 ns, 0.123 ns | slow, fast | routed logic | met |
@@ -100,7 +100,10 @@ at the corners' measured parameters. `doc/design_notes.md` has the analysis, and
 `signoff/pending` lists every open figure with its reason.
 
 One 16 µs whole-macro transient (dc bench, tt) takes 3.4 minutes of one core
-against a plan of 3.
+against a plan of 3. The whole `signoff run signoff/krimo.toml` took 43.5 minutes
+on 8 cores (34.4 for the rows, 9.1 for the planted faults), over the 30 minutes
+that the specification aims at, because the match bench repeats the twelve
+whole-macro dc runs; `.ci/run` prints its own time.
 
 ## Using it
 

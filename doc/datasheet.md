@@ -85,7 +85,7 @@ with its parameters measured by the block benches at each corner.
 | active power, AVDD, DVDD and VREF | ≤ 10 mW | 4.59 mW | | tt | extracted int1 in the whole macro |
 | SNDR, 1 kHz at -1 dBFS, 20 Hz to 20 kHz | ≥ 85 dB | 86.9 dB | 86.1 dB | slow_cold | model |
 | A-weighted dynamic range (stretch) | ≥ 100 dB | 92.1 dB | 92.1 dB, missed | tt | model |
-| model against transistors on DC transfer | ≤ 0.5 % FS | 0.0005 % FS | 0.0005 % FS | tt | model and extracted int1 |
+| model against transistors on DC transfer | ≤ 0.5 % FS | 0.0005 % FS | 0.079 % FS | slow_cold | model and extracted int1 |
 | untrimmed input offset, 3σ of 12 samples (stretch) | ±6 mV | | -2.33 to +2.56 mV | tt | extracted int1 in the whole macro |
 | logic bench and reset test | 0 failures | 0 | | RTL | RTL and model |
 | logic through the flow: routing violations | 0 | 0 | | | routed layout |
@@ -101,7 +101,9 @@ Further figures from the same runs:
 
 | figure | tt | worst | from |
 |---|---|---|---|
-| idle in-band noise (quantization-limited) | -78.1 dBFS, 176 µVrms | -77.0 dBFS, 200 µVrms at slow_cold | model |
+| idle in-band noise at exactly zero input (quantization-limited) | -78.1 dBFS, 176 µVrms | -77.0 dBFS, 200 µVrms at slow_cold | model |
+| idle in-band noise with the twelve measured offsets (`make model-idle`) | -87.1 to -92.0 dBFS | | model, parameters at tt |
+| largest idle tone with the measured offsets, 20 Hz to 20 kHz | below -98.3 dBFS | | model, parameters at tt |
 | noise and distortion with a -60 dBFS tone | -85.4 dBFS, 76 µVrms | | model |
 | share of 16-period windows at ±1 V more than 1 % off | 27 % | 29 % at slow_hot | model |
 | trim code after wake-up | 4 | 2 at slow_cold, 1 at slow_hot, 7 at fast_hot | transistors |
@@ -109,10 +111,11 @@ Further figures from the same runs:
 | power-down current from VREF | | 0.09 µA at fast_hot | transistors |
 | logic power (flow's report_power, default activity) | | 0.037 mW at the slow corner, 0.055 mW at the fast corner | routed layout |
 
-The idle noise is higher than the thermal floor because the idle loop plays
-isolated -1/+1 code pairs. A -60 dBFS tone dithers these away, which is why the
-A-weighted dynamic range, measured with such a tone, reads higher than the idle
-figure suggests.
+The idle noise at exactly zero input is higher than the thermal floor because
+the loop then plays isolated -1/+1 code pairs. A real offset or a -60 dBFS tone
+keeps the loop moving and brings the in-band noise down by 9 to 14 dB, which is
+why the A-weighted dynamic range, measured with such a tone, reads higher than
+the zero-input figure suggests.
 
 ## Power-up and power-down
 

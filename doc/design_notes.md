@@ -1509,3 +1509,89 @@ rail brought it to 0.54 ms a period (4 000 periods at +1 V in 2.2 s).
 
 **Icarus takes no inout arguments in functions**, so the generator's state is a
 module variable.
+
+## The model in the sign-off
+
+The model bench (`scripts/model.tcl`) runs the parameter benches at the corner
+and then `model::figures` on what they measured. It prints the parameters too,
+so each corner's dict is in the run's log. The match bench (`scripts/match.tcl`)
+runs the same parameter benches, the model at 0 and ±1 V, and the whole macro's
+dc deck at the same three inputs, and prints the largest gap between the two
+signed transfers. One model bench takes about 4 minutes of a core, the match
+bench about 15.
+
+**SNDR at each corner** (model bench, `signoff sim signoff/krimo.toml model
+--corner C`, seed 1; the same decks as the signoff run):
+
+| corner | trim code | rc1_factor | rc2_factor | Ron (Ω) | ota1 a0 (dB) | sndr_db | dr_a_db | idle (dBFS) | window share at ±1 V |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 1.016 | 1.008 | 30.8 | 87.0 | 86.9 | 92.1 | -78.1 | 27.4 % |
+| slow_cold | 2 | 1.046 | 1.034 | 29.5 | 89.5 | 86.1 | 93.3 | -77.0 | 26.6 % |
+| slow_hot | 1 | 0.994 | 0.980 | 45.3 | 82.5 | 87.8 | 93.0 | -78.7 | 29.3 % |
+| fast_hot | 7 | 1.017 | 1.013 | 35.4 | 78.1 | 87.9 | 93.3 | -78.3 | 24.9 % |
+
+The spread follows the trimmed RC, as the RC sweep above predicts: slow_cold,
+where the trim lands 4.6 % long, is the worst at 86.1 dB, 1.1 dB above the row.
+
+**Model against transistors** (match bench, signoff run of this revision): the
+signed transfer at -1, 0 and +1 V in % FS.
+
+| corner | model | transistors | dc_pct |
+|---|---|---|---|
+| tt | +0.0311, -0.0003, -0.0317 | +0.0311, -0.0000, -0.0312 | 0.0005 |
+| slow_cold | +0.0867, -0.0002, -0.0872 | +0.0075, -0.0000, -0.0263 | 0.079 |
+| slow_hot | -0.0125, -0.0004, +0.0118 | +0.0201, -0.0000, -0.0201 | 0.033 |
+| fast_hot | +0.0332, -0.0003, -0.0339 | +0.0655, -0.0000, -0.0339 | 0.032 |
+
+Every gap is within a tenth of a code's 1.92 %, and the row's 0.5 % is met with
+a factor of six to spare. At tt the model's ±0.031 % comes from the measured Ron
+at the pins. The gaps at the other corners are of the size of the residue that
+the charge-corrected window leaves on the model alone as the input moves (±0.04 %
+over the input range at tt, the datasheet's DC transfer curve); we have not
+traced them further.
+
+**The model's fault.** The model section above found that a smaller C2 does no
+harm down to ×0.75, but the model falls off a cliff below that: SNDR at -1 dBFS
+is 86.2 dB at rc2_factor 0.65, 80.6 dB at 0.6 and 62.2 dB at 0.5, and 83.8 and
+82.5 dB at 1.71 and 2.0 (nominal parameters otherwise, phase 0, scratch runs of
+`model::run`). There a2 is so large that the loop overloads the quantizer. The
+planted slip `c2_fixed_part` draws the fixed part of C2 with 5 units in place of
+10, so C2 is (5 + code) units. The model bench measures it on int2's own netlist
+at each corner's code: rc2_factor 0.650 at tt (SNDR 87.6 dB, still above the
+row), 0.606 at slow_cold (80.1 dB) and 0.539 at slow_hot (46.5 dB), so the sndr
+row fails (runs of the model bench on a patched copy of the tree). An int2 slip
+that makes C2 30 % larger costs at most 3 dB and would fail the row at tt by a
+fraction of a dB, which is why the fault was aimed at the other side.
+
+**Idle tones at the measured offsets** (`make model-idle`, parameters measured
+at tt, the twelve offsets of the offset row's mismatch samples, 32 768 periods
+after 1 024):
+
+| offset (mV) | largest in-band tone (dBFS) | at (Hz) | in-band noise (dBFS) |
+|---|---|---|---|
+| +0.343 | -100.8 | 18 982 | -90.6 |
+| -1.830 | -98.3 | 17 883 | -89.8 |
+| +0.135 | -103.0 | 17 944 | -91.1 |
+| -0.647 | -101.8 | 18 982 | -92.0 |
+| +0.093 | -99.2 | 19 348 | -87.1 |
+| +0.736 | -100.4 | 18 127 | -89.5 |
+| -0.407 | -101.0 | 19 775 | -89.9 |
+| +0.698 | -105.2 | 18 127 | -91.3 |
+| +1.265 | -104.0 | 19 714 | -90.5 |
+| +0.573 | -102.6 | 19 104 | -91.3 |
+| +0.620 | -101.5 | 19 531 | -90.6 |
+| -0.216 | -104.4 | 17 578 | -91.7 |
+
+Every idle tone stays at or below -98.3 dBFS, near the band's top edge where the shaped
+noise rises. With an offset the idle noise reads -87 to -92 dBFS, 9 to 14 dB
+below the -78 dBFS of an exactly zero input: the offset keeps the loop moving
+all the time, where at zero the loop sits on code 0 and plays the sparse
+doublets described above.
+
+**Two figures of the plan that the model does not bear out.** The plan's window
+identity writes Σq = 16u - Δx1/(VREF·Ts/(4·Rfb1·C1)); with x1 taken as the dc
+bench takes it (x1p - x1n) the term enters with a plus sign, and the benches and
+the model use that sign. The plan expects about 45 µVrms of in-band quantization
+noise at idle; the model gives 176 µVrms at exactly zero input, 76 µVrms with a
+-60 dBFS tone and 35 to 63 µVrms with the measured offsets, so the plan's figure
+holds only while something keeps the loop moving.
