@@ -1595,3 +1595,12 @@ the model use that sign. The plan expects about 45 µVrms of in-band quantizatio
 noise at idle; the model gives 176 µVrms at exactly zero input, 76 µVrms with a
 -60 dBFS tone and 35 to 63 µVrms with the measured offsets, so the plan's figure
 holds only while something keeps the loop moving.
+
+**CI time with the model.** `.ci/run` on a clean clone of this revision took
+37.9 minutes on 8 cores: 1.5 for the build and tests, 29.9 for the signoff rows of
+`signoff/krimo.toml`, 7.2 for its three planted faults and under a minute for
+`signoff/krimo_int1.toml`. The match bench costs about 55 core-minutes, since it must
+run the dc deck's twelve whole-macro transients again (benches share no results),
+and the c2_fixed_part fault reruns the model bench at four corners, two at a
+time. The rest of the overrun can only come from a cheaper whole-macro transient,
+which stays on the pending list (run_time).
