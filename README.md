@@ -100,10 +100,11 @@ at the corners' measured parameters. `doc/design_notes.md` has the analysis, and
 `signoff/pending` lists every open figure with its reason.
 
 One 16 µs whole-macro transient (dc bench, tt) takes 3.4 minutes of one core
-against a plan of 3. `.ci/run` on a clean clone took 37.9 minutes on 8 cores
-(29.9 for the signoff rows of `signoff/krimo.toml`, 7.2 for its planted faults),
-over the 30 minutes that the specification aims at, because the match bench
-repeats the twelve whole-macro dc runs; `.ci/run` prints its own time.
+against a plan of 3. `.ci/run` on a clean clone took 37.9 and 47.3 minutes on 8
+cores in two runs of the same sources (29.9 and 34.6 for the signoff rows of
+`signoff/krimo.toml`, 7.2 and 11.8 for its planted faults), over the 30 minutes
+that the specification aims at, because the match bench repeats the twelve
+whole-macro dc runs; `.ci/run` prints its own time.
 
 ## Using it
 

@@ -1599,7 +1599,9 @@ holds only while something keeps the loop moving.
 **CI time with the model.** `.ci/run` on a clean clone of this revision took
 37.9 minutes on 8 cores: 1.5 for the build and tests, 29.9 for the signoff rows of
 `signoff/krimo.toml`, 7.2 for its three planted faults and under a minute for
-`signoff/krimo_int1.toml`. The match bench costs about 55 core-minutes, since it must
+`signoff/krimo_int1.toml`. A second clean run of the same sources took 47.3
+minutes (34.6 for the rows, 11.8 for the faults, 295 core-minutes against 248),
+so the machine's own spread is near a quarter. The match bench costs about 55 core-minutes, since it must
 run the dc deck's twelve whole-macro transients again (benches share no results),
 and the c2_fixed_part fault reruns the model bench at four corners, two at a
 time. The rest of the overrun can only come from a cheaper whole-macro transient,
