@@ -27,11 +27,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set parameters [params::extract]
         set folder [file join $::env(SIGNOFF_DIR) model]
         file mkdir $folder
-        set handle [open [file join $folder parameters.txt] w]
-        dict for {key value} $parameters {
-            puts $handle "$key $value"
-        }
-        close $handle
+        params::write $parameters [file join $folder parameters.txt]
         set model [dict create]
         set transistors [dict create]
         foreach vin {-1.0 0.0 1.0} name {m1 0 p1} {

@@ -287,6 +287,19 @@ proc ::measure::grid_origin {times values vref after} {
     error "measure: no whole pulse after $after s"
 }
 
+# First time a pin rises above half its own supply, in s
+proc ::measure::first_high {times values supplies} {
+    if {[llength $values] != [llength $times] || [llength $supplies] != [llength $times]} {
+        error "measure: pin and supply columns do not match the time column"
+    }
+    foreach time $times value $values supply $supplies {
+        if {$value > 0.5 * $supply} {
+            return $time
+        }
+    }
+    error "measure: the pin never rises"
+}
+
 # Loop start: the last time a reset falls through half its supply and stays
 # low to the record's end, in us; 1000 when the reset is high at the end
 proc ::measure::release_us {times values supplies} {

@@ -9,11 +9,7 @@ if {[catch {
     set parameters [params::extract]
     set folder [file join $::env(SIGNOFF_DIR) model]
     file mkdir $folder
-    set handle [open [file join $folder parameters.txt] w]
-    dict for {key value} $parameters {
-        puts $handle "$key $value"
-    }
-    close $handle
+    params::write $parameters [file join $folder parameters.txt]
     set figures [model::figures $parameters $folder]
 } message]} {
     puts stderr "model: $message"

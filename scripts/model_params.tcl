@@ -367,6 +367,15 @@ proc ::params::ordered {values} {
     return $result
 }
 
+# The parameter dict as the model reads it, one key and value a line
+proc ::params::write {parameters path} {
+    set handle [open $path w]
+    dict for {key value} $parameters {
+        puts $handle "$key $value"
+    }
+    close $handle
+}
+
 # Signed DC transfer error of the whole macro on transistors at one input, from the dc
 # bench's deck and window as scripts/dc.tcl takes them: transfer_pct in % FS and offset_mv
 proc ::params::transistor_transfer {vin} {

@@ -11,16 +11,7 @@ if {[llength $argv] != 2} {
 lassign $argv folder output
 set table [measure::read_table [file join $folder wake.dat] {outp outn vref en dvdd vinref avdd trim33_2 trim33_1 trim33_0 rst33}]
 set times [dict get $table time]
-set enable ""
-foreach time $times en [dict get $table en] dvdd [dict get $table dvdd] {
-    if {$en > 0.5 * $dvdd} {
-        set enable $time
-        break
-    }
-}
-if {$enable eq ""} {
-    error "plot_wake: en never rises"
-}
+set enable [measure::first_high $times [dict get $table en] [dict get $table dvdd]]
 set origin [measure::grid_origin $times [dict get $table outp] [dict get $table vref] $enable]
 set y [measure::difference [dict get $table outp] [dict get $table outn]]
 set vref [lindex [dict get $table vref] end]

@@ -7,16 +7,7 @@ set table [measure::read_table [file join $folder wake.dat] {outp outn vref en d
 set times [dict get $table time]
 
 # enable is where the en pin crosses half of DVDD
-set enable ""
-foreach time $times en [dict get $table en] dvdd [dict get $table dvdd] {
-    if {$en > 0.5 * $dvdd} {
-        set enable $time
-        break
-    }
-}
-if {$enable eq ""} {
-    error "wake: en never rises"
-}
+set enable [measure::first_high $times [dict get $table en] [dict get $table dvdd]]
 
 set vin [measure::average $times [dict get $table vinref] $enable [lindex $times end]]
 set origin [measure::grid_origin $times [dict get $table outp] [dict get $table vref] $enable]

@@ -327,4 +327,14 @@ test slope-few {a window with too few samples fails} -body {
     measure::slope {0 1e-6 2e-6 3e-6} {0 1 2 3} 1.1e-6 1.9e-6
 } -returnCodes error -match glob -result {*too few*}
 
+test first-high {the first sample above half of its own supply, not of a fixed level} -body {
+    list [measure::first_high {0 1e-6 2e-6 3e-6} {0 0.5 0.7 1.2} {1.2 1.2 1.2 1.2}] \
+        [measure::first_high {0 1e-6 2e-6 3e-6} {0 0.5 0.7 1.2} {0.8 0.8 1.6 1.6}]
+} -result {2e-6 1e-6}
+
+test first-high-never {a pin that stays low, or a short column, fails} -body {
+    list [catch {measure::first_high {0 1e-6} {0 0.1} {1.2 1.2}} message] $message \
+        [catch {measure::first_high {0 1e-6} {0} {1.2 1.2}}]
+} -result {1 {measure: the pin never rises} 1}
+
 cleanupTests
