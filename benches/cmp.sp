@@ -98,5 +98,6 @@ meas tran i_disabled avg i(vavdd) from=5.65u to=5.85u
 let i_idle_ua = -i_idle*1e6
 let i_off_ua = -i_disabled*1e6
 print i_idle_ua i_off_ua
+shell tclsh $ROOT/scripts/run_cpu.tcl
 .endc
 .end

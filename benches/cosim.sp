@@ -253,5 +253,6 @@ echo "trim_pd = $&trim_pd"
 * analog cost of the run
 let timepoints = length(time)
 echo "timepoints = $&timepoints"
+shell tclsh $ROOT/scripts/run_cpu.tcl
 .endc
 .end

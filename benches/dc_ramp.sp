@@ -33,5 +33,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata dc.dat v(outp) v(outn) v(vref) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) power v(vinref)
 + v(xdut.rst33) v(avdd) v(xdut.trim33_2) v(xdut.trim33_1) v(xdut.trim33_0)
+shell tclsh $ROOT/scripts/run_cpu.tcl
 .endc
 .end

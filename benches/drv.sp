@@ -67,5 +67,6 @@ meas tran ron_n_v avg v(ron_n) from=200n to=240n
 let ron_p_ohm = (vref_level - ron_p_v)/1m
 let ron_n_ohm = ron_n_v/1m
 print ron_p_ohm ron_n_ohm
+shell tclsh $ROOT/scripts/run_cpu.tcl
 .endc
 .end

@@ -56,5 +56,6 @@ let fbnb_v = v(fbnb)
 let vgp_v = v(xint1.vgp)
 let vgn_v = v(xint1.vgn)
 print inp_v inn_v fbp_v fbn_v fbpb_v fbnb_v vgp_v vgn_v
+shell tclsh $ROOT/scripts/run_cpu.tcl
 .endc
 .end

@@ -52,5 +52,6 @@ tran 1n 2.6u 0 4n
 set wr_singlescale
 set wr_vecnames
 wrdata int2_rc.dat v(x2p) v(x2n)
+shell tclsh $ROOT/scripts/run_cpu.tcl
 .endc
 .end

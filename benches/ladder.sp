@@ -48,5 +48,6 @@ meas tran i_off avg i(vref) from=3.8u to=3.9u
 let i_on_ua = -i_on*1e6
 let i_off_ua = -i_off*1e6
 print i_on_ua i_off_ua
+shell tclsh $ROOT/scripts/run_cpu.tcl
 .endc
 .end

@@ -112,5 +112,6 @@ let lsref_off_out_v = ref_off_out
 let lsdn_off_ua = 1e6*abs(dn_off_i)
 let lsref_off_ua = 1e6*abs(ref_off_i)
 print lsup_off_out_v lsup_off_outb_v lsdn_off_out_v lsref_before_off_v lsref_off_out_v lsdn_off_ua lsref_off_ua
+shell tclsh $ROOT/scripts/run_cpu.tcl
 .endc
 .end

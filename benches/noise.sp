@@ -97,5 +97,6 @@ else
   let in_uvrms = 1000
 end
 echo "in_uvrms = $&in_uvrms"
+shell tclsh $ROOT/scripts/run_cpu.tcl
 .endc
 .end

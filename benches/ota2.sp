@@ -60,6 +60,7 @@ iinjc 0 cmo dc 0 ac 0
 
 .control
 set ota = xint2
+shell tclsh $ROOT/scripts/run_cpu.tcl
 .endc
 .include ota_gain.inc
 .end

@@ -50,5 +50,6 @@ print i_run_ua duty_run
 let ivref_ua = -1e6*ivref
 let iin_ua = 1e6*iinput
 print i_ua ivref_ua iin_ua
+shell tclsh $ROOT/scripts/run_cpu.tcl
 .endc
 .end

@@ -198,5 +198,6 @@ if drop_i lt back_i
   meas tran refire_avdd_slow_v find v(avdd_i) at=$&drop_i
 end
 print refire_avdd refire_avdd_fall_ns refire_avdd_delay_ns refire_avdd_slow refire_avdd_slow_v
+shell tclsh $ROOT/scripts/run_cpu.tcl
 .endc
 .end

@@ -26,6 +26,7 @@ xquant x2p x2n clk33 en33 en33b th0 th1 th2 th3 th4 th5 th6 th7 tap4 avdd dvdd v
 .control
 set after_high = ( 7 6 5 4 3 2 1 0 )
 set after_low = ( 0 1 2 3 4 5 6 7 )
+shell tclsh $ROOT/scripts/run_cpu.tcl
 .endc
 .include thresholds.inc
 .end

@@ -70,5 +70,6 @@ tran 1n 5.6u 0 4n
 set wr_singlescale
 set wr_vecnames
 wrdata tune.dat v(x1p) v(x1n) v(avdd) v(rst33) v(clkt33) v(trim33_2) v(trim33_1) v(trim33_0)
+shell tclsh $ROOT/scripts/run_cpu.tcl
 .endc
 .end

@@ -35,5 +35,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(outp) v(outn) v(vref) v(en) v(dvdd) v(vinref)
 + v(avdd) v(xdut.trim33_2) v(xdut.trim33_1) v(xdut.trim33_0) v(xdut.rst33)
+shell tclsh $ROOT/scripts/run_cpu.tcl
 .endc
 .end
