@@ -48,4 +48,8 @@ cvcm_slow vcm_slow 0 100f
 cvcm_dip vcm_dip 0 100f
 
 .include bias_start.inc
+
+.control
+shell tclsh $ROOT/scripts/run_cpu.tcl
+.endc
 .end

@@ -98,5 +98,4 @@ meas tran i_vref_off avg i(vvref1) from=7.5u to=7.9u
 let i_on_ua = -(i_avdd_on + i_vref_on)*1e6
 let i_off_ua = -(i_avdd_off + i_vref_off)*1e6
 print i_on_ua i_off_ua
-shell tclsh $ROOT/scripts/run_cpu.tcl
 .endc

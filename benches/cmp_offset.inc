@@ -62,5 +62,4 @@ let offset_outer_mv = ((found[2] + found[3])/2 - taps[1])*1000
 let hysteresis_inner_mv = (found[1] - found[0])*1000
 let hysteresis_outer_mv = (found[3] - found[2])*1000
 print offset_inner_mv offset_outer_mv hysteresis_inner_mv hysteresis_outer_mv
-shell tclsh $ROOT/scripts/run_cpu.tcl
 .endc

@@ -34,4 +34,8 @@ xwx2n x2n vss cparasitic c=150f
 xquant x2p x2n clk33 en33 en33b th0 th1 th2 th3 th4 th5 th6 th7 tap4 avdd dvdd vref vss krimo_quant
 
 .include cmp_offset.inc
+
+.control
+shell tclsh $ROOT/scripts/run_cpu.tcl
+.endc
 .end

@@ -131,5 +131,4 @@ meas tran i_disabled avg i(vavdd_cmp) from=1.55u to=1.645u
 let i_idle_ua = -i_idle*1e6
 let i_off_ua = -i_disabled*1e6
 print q_enabled q_disabled qb_disabled i_idle_ua i_off_ua
-shell tclsh $ROOT/scripts/run_cpu.tcl
 .endc

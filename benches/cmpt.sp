@@ -43,4 +43,8 @@ xload tune_load tune dvdd vss sg13g2_buf_1
 xwclk clk33 vss cparasitic c=10f
 
 .include cmpt.inc
+
+.control
+shell tclsh $ROOT/scripts/run_cpu.tcl
+.endc
 .end

@@ -40,5 +40,4 @@ if (swing_sides[0] lt 0) or (swing_sides[1] lt 0)
 end
 echo "a0_db = $&a0_db"
 echo "swing_v = $&swing_v"
-shell tclsh $ROOT/scripts/run_cpu.tcl
 .endc

@@ -106,5 +106,4 @@ foreach index 0 1 2 3 4 5 6 7
   echo tau_rep_ns_$index = $&rep_ns
   echo tau_int_ns_$index = $&int_ns
 end
-shell tclsh $ROOT/scripts/run_cpu.tcl
 .endc

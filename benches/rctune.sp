@@ -73,4 +73,8 @@ vg1 g1 0 0
 vg2 g2 0 0
 
 .include rctune.inc
+
+.control
+shell tclsh $ROOT/scripts/run_cpu.tcl
+.endc
 .end

@@ -161,5 +161,4 @@ foreach c $after_low
   end
   print offset_th{$c}_mv hysteresis_th{$c}_mv
 end
-shell tclsh $ROOT/scripts/run_cpu.tcl
 .endc

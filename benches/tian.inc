@@ -64,5 +64,4 @@ echo "ugb_mhz = $&ugb_mhz"
 echo "pm_deg = $&pm_deg"
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "cm loop unity gain at $&cm_ugb_mhz MHz"
-shell tclsh $ROOT/scripts/run_cpu.tcl
 .endc
