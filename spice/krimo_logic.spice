@@ -21,11 +21,36 @@ cth5 th5 vss 2.3f
 cth6 th6 vss 2.3f
 cth7 th7 vss 2.3f
 
+* decisions registered on the falling clock edge
+* The Verilated logic cannot take back an event once ngspice rejects the step that
+* held it, and steps are rejected while the comparators regenerate. These flops hand
+* th and tune over only at the falling edge inside slot 7 (tune's is in the step
+* after clk_t), where every decision has settled, and the logic samples them at the
+* next rising edge as before. The comparators and lsdn must decide within that
+* half clock (31.25 ns) of the strobe. The flops answer 5 ns after the edge because
+* the shim drops an input that arrives in the same step as an edge that changed its
+* outputs (the odd-code pulses launch on this edge).
+.model logic_fall d_inverter rise_delay=1p fall_delay=1p input_load=1f
+.model logic_register d_dff clk_delay=5n set_delay=1p reset_delay=1p ic=0
++ rise_delay=1p fall_delay=1p data_load=1f clk_load=1f
+.model logic_low d_pulldown load=1f
+aclk_fall d_clk d_clk_n logic_fall
+alow d_low logic_low
+aregister_tune d_tune d_clk_n d_low d_low r_tune r_tune_n logic_register
+aregister_th0 d_th0 d_clk_n d_low d_low r_th0 r_th0_n logic_register
+aregister_th1 d_th1 d_clk_n d_low d_low r_th1 r_th1_n logic_register
+aregister_th2 d_th2 d_clk_n d_low d_low r_th2 r_th2_n logic_register
+aregister_th3 d_th3 d_clk_n d_low d_low r_th3 r_th3_n logic_register
+aregister_th4 d_th4 d_clk_n d_low d_low r_th4 r_th4_n logic_register
+aregister_th5 d_th5 d_clk_n d_low d_low r_th5 r_th5_n logic_register
+aregister_th6 d_th6 d_clk_n d_low d_low r_th6 r_th6_n logic_register
+aregister_th7 d_th7 d_clk_n d_low d_low r_th7 r_th7_n logic_register
+
 * verilated RTL
 * The shim takes vector bits most significant first: in[10] (tune) down to in[0] (clk),
 * and out[12] (trim2) down to out[0] (pwm_p). The delay stands for clock to output.
 .model logic_core d_cosim simulation="$ROOT/build/logic/krimo_pwm.so" delay=200p
-acore [d_tune d_th7 d_th6 d_th5 d_th4 d_th3 d_th2 d_th1 d_th0 d_en d_clk]
+acore [r_tune r_th7 r_th6 r_th5 r_th4 r_th3 r_th2 r_th1 r_th0 d_en d_clk]
 + [d_trim2 d_trim1 d_trim0 d_chg d_dis d_clk_t d_en_a d_rst d_clk_q d_pwm_nb d_pwm_pb d_pwm_n d_pwm_p] logic_core
 
 * output stage

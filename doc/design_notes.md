@@ -1606,3 +1606,55 @@ run the dc deck's twelve whole-macro transients again (benches share no results)
 and the c2_fixed_part fault reruns the model bench at four corners, two at a
 time. The rest of the overrun can only come from a cheaper whole-macro transient,
 which stays on the pending list (run_time).
+
+## Decisions registered before the logic, and no shunt
+
+**The shunt is gone.** Every configuration ran with `.option cshunt=1e-14`, 10 fF
+on every node, because about one whole-macro run in eight stopped with 'timestep
+too small' at a comparator strobe. The cause is the co-simulation: ngspice
+rejects steps while the comparators regenerate, and the Verilated logic, which
+cannot take an event back, had already seen th change inside such a step. The
+logic wrapper now registers th[7:0] and tune in XSPICE flip-flops (d_dff) on the
+falling clock edge. For th that edge is the one inside slot 7, 31.25 ns after the
+strobe, and the logic samples the registered code at the next rising edge as
+before, so the loop gains no delay. The comparator (1.02 ns at 1 mV, slow_cold,
+cmp bench) and lsdn fit that half clock with a wide margin. XSPICE's own
+flip-flops take part in ngspice's step rejection, so the logic now only sees
+events at clock edges. Without the shunt the 16 µs dc run at tt and +1 V took 6 %
+fewer Newton iterations (60 839 against 64 601) and 9 % fewer time points, and
+transfer_pct moved from 0.03115 % to 0.03129 % FS.
+
+**The first register version lost codes.** With the flops answering 1 ps after the
+edge, the cosim bench played +3 for every code after its +3 step (duty_err_slots
+5.0 against 0.009). The shim drops an input that arrives in the same step as an
+edge that changed its outputs (its queue is discarded when it truncates the step,
+in ngspice's d_cosim source), and the odd-code pulses launch on that same falling
+edge. The flops now answer 5 ns after the edge, in a step of their own, and the
+cosim bench reads exactly what it read without them (tt).
+
+## Where a whole-macro run spends its time
+
+One 16 µs dc run at tt and +1 V, profiled with `rusage all` on copies of the
+signoff deck, all variants side by side on the same loaded machine (so seconds
+are not comparable with other entries; points and iterations are):
+
+| variant | time points | rejected | Newton iterations |
+|---|---|---|---|
+| as landed, 10 fF shunt, gear | 20 444 | 3 218 | 64 601 |
+| no shunt, gear (the registered logic gives the same counts) | 18 688 | 2 318 | 60 839 |
+| no shunt, gear, itl4 = 40 | 18 688 | 2 318 | 60 839 |
+| no shunt, trapezoidal | 14 966 | 1 311 | 48 337 |
+| no shunt, gear, smooth clock (tanh edges of 1.1 ns) | 16 533 | 3 719 | 62 150 |
+| no shunt, trapezoidal, smooth clock | stopped at 6.71 µs | | |
+
+After 8 µs, 77 % of the time points fall within 5 ns of a clock edge. At a
+quiet edge the PULSE clock's two corners are breakpoints, after each of which
+ngspice takes a tenth of the remaining interval at first order, so an edge costs
+about 11 points that the analog part does not need. A smooth clock takes 4 at a
+quiet edge, but it arrives at the real events (PWM edges 0.2 ns after a clock
+edge, the strobe) with a 2 to 3 ns step, and the rejections there cost more
+iterations than the quiet edges saved. Trapezoidal integration cut 21 % of the
+iterations and moved transfer_pct by 0.0001 % FS, but with the smooth clock it
+stopped 2.6 ns after a rising edge, where the comparators regenerate, so the
+configurations keep gear. A larger iteration limit changed nothing: the rejected
+steps fail the truncation test, not the Newton solve.
