@@ -143,3 +143,34 @@ C {lab_pin.sym} 820 930 0 0 {name=l93 lab=qb}
 C {lab_pin.sym} 780 960 0 0 {name=l94 lab=q}
 C {lab_pin.sym} 820 990 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 820 960 0 0 {name=l96 lab=vss}
+T {estimated wiring, about 10 um of metal on each internal net} -60 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1400 0 0 {name=CW1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 1370 0 0 {name=lw1 lab=strobe}
+C {lab_pin.sym} 0 1430 0 0 {name=lw2 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 1400 0 0 {name=CW2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 300 1370 0 0 {name=lw3 lab=tail}
+C {lab_pin.sym} 300 1430 0 0 {name=lw4 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 1400 0 0 {name=CW3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 600 1370 0 0 {name=lw5 lab=d1}
+C {lab_pin.sym} 600 1430 0 0 {name=lw6 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 1400 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 900 1370 0 0 {name=lw7 lab=d2}
+C {lab_pin.sym} 900 1430 0 0 {name=lw8 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 1400 0 0 {name=CW5 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1200 1370 0 0 {name=lw9 lab=o1}
+C {lab_pin.sym} 1200 1430 0 0 {name=lw10 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 1400 0 0 {name=CW6 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1500 1370 0 0 {name=lw11 lab=o2}
+C {lab_pin.sym} 1500 1430 0 0 {name=lw12 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 1400 0 0 {name=CW7 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1800 1370 0 0 {name=lw13 lab=q_1}
+C {lab_pin.sym} 1800 1430 0 0 {name=lw14 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2100 1400 0 0 {name=CW8 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2100 1370 0 0 {name=lw15 lab=qb_1}
+C {lab_pin.sym} 2100 1430 0 0 {name=lw16 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2400 1400 0 0 {name=CW9 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2400 1370 0 0 {name=lw17 lab=q}
+C {lab_pin.sym} 2400 1430 0 0 {name=lw18 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2700 1400 0 0 {name=CW10 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2700 1370 0 0 {name=lw19 lab=qb}
+C {lab_pin.sym} 2700 1430 0 0 {name=lw20 lab=vss}

@@ -1632,6 +1632,19 @@ in ngspice's d_cosim source), and the odd-code pulses launch on that same fallin
 edge. The flops now answer 5 ns after the edge, in a step of their own, and the
 cosim bench reads exactly what it read without them (tt).
 
+**A stop remained at a strobe: the comparator had no wiring.** With the registers
+and no shunt, the dc run at tt and -1 V (the first window of the match bench's
+stepped deck) stopped at 10.7092 µs with 'timestep too small', cause unrecorded,
+every time it was run. That instant is 1.2 ns after the rising edge that starts
+slot 7, with x2 at -356 mV, 19 mV from the -3u threshold, so one comparator
+regenerates from a small input. No shim warning came with it, so ngspice cut the
+step itself. The comparator's ten internal nets had no capacitance but the
+transistors' own, which a drawn StrongARM never has. With 1 fF of estimated wiring
+on each (the kit's cparasitic, about 10 µm of metal) the same run went through,
+as it did with 3 fF. Its decision time at 1 mV and slow_cold went from 1.02 to
+1.09 ns (cmp bench). A trapezoidal run without the wiring also went through, and
+the configurations keep gear (see below).
+
 ## Where a whole-macro run spends its time
 
 One 16 µs dc run at tt and +1 V, profiled with `rusage all` on copies of the
