@@ -1,4 +1,4 @@
-krimo bias: start-up after enable, supply ramps and a supply dip, bias current, vcm, disabled current
+krimo bias: start-up after enable, supply ramps and a supply dip, bias current, vcm, disabled current, VREF alone
 
 vss vss 0 0
 
@@ -27,6 +27,11 @@ vavdd4 avdd4 0 pwl(0 0 1u 0 2u {vdd} 10u {vdd} 10.1u 1.0 12.1u 1.0 12.2u {vdd})
 vvref4 vref4 0 pwl(0 0 1u 0 2u {vref})
 xdip avdd4 vss avdd4 vss ib1_dip ib2_dip vcm_dip vref4 krimo_bias
 
+* VREF up with AVDD off, so en33 and en33b are both low
+vavdd5 avdd5 0 0
+vvref5 vref5 0 {vref}
+xnoavdd avdd5 vss vss vss ib1_noavdd ib2_noavdd vcm_noavdd vref5 krimo_bias
+
 * integrator loads: a diode-connected PMOS on each output
 xload1_step ib1_load_step ib1_load_step avdd1 avdd1 sg13_hv_pmos w=10u l=1u ng=1 m=1
 vib1_step ib1_load_step ib1_step 0
@@ -40,16 +45,36 @@ xload2_slow ib2_slow ib2_slow avdd3 avdd3 sg13_hv_pmos w=10u l=1u ng=1 m=1
 xload1_dip ib1_load_dip ib1_load_dip avdd4 avdd4 sg13_hv_pmos w=10u l=1u ng=1 m=1
 vib1_dip ib1_load_dip ib1_dip 0
 xload2_dip ib2_dip ib2_dip avdd4 avdd4 sg13_hv_pmos w=10u l=1u ng=1 m=1
+xload1_noavdd ib1_noavdd ib1_noavdd avdd5 avdd5 sg13_hv_pmos w=10u l=1u ng=1 m=1
+xload2_noavdd ib2_noavdd ib2_noavdd avdd5 avdd5 sg13_hv_pmos w=10u l=1u ng=1 m=1
 
 * CMFB reference gates
 cvcm_step vcm_step 0 100f
 cvcm_ramp vcm_ramp 0 100f
 cvcm_slow vcm_slow 0 100f
 cvcm_dip vcm_dip 0 100f
+cvcm_noavdd vcm_noavdd 0 100f
+
+.control
+save i(vvref5) i(vavdd5)
+.endc
 
 .include bias_start.inc
 
+* vcm on its own, the disabled bias's vcm, and what VREF alone draws
 .control
+let vcm_settle_step_us = settle_vcm_step
+let vcm_settle_ramp_us = settle_vcm_ramp
+let vcm_settle_slow_us = settle_vcm_slow
+let vcm_settle_dip_us = settle_vcm_dip
+meas tran vcm_off find v(vcm_step) at=7.9u
+meas tran i_vref_alone avg i(vvref5) from=100u to=105.9u
+meas tran i_avdd_alone avg i(vavdd5) from=100u to=105.9u
+let vcm_off_v = vcm_off
+let i_vref_alone_ua = -i_vref_alone*1e6
+let i_avdd_alone_ua = -i_avdd_alone*1e6
+print vcm_settle_step_us vcm_settle_ramp_us vcm_settle_slow_us vcm_settle_dip_us vcm_off_v
+print i_vref_alone_ua i_avdd_alone_ua
 shell tclsh $ROOT/scripts/run_cpu.tcl
 .endc
 .end

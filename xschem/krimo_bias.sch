@@ -94,7 +94,7 @@ T {VCM divider switch, 0.3 mV drop} 1940 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 320 0 0 {name=R2 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 290 0 0 {name=l55 lab=vtop}
 C {lab_pin.sym} 2400 350 0 0 {name=l56 lab=v1}
-T {ten 50 kohm pieces above vcm and ten below draw 2.5 uA} 2340 390 0 0 0.2 0.2 {}
+T {ten 50 kohm pieces above vcm and ten below draw 2.5 uA while enabled} 2340 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2800 320 0 0 {name=R3 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 290 0 0 {name=l57 lab=v1}
 C {lab_pin.sym} 2800 350 0 0 {name=l58 lab=v2}
@@ -151,8 +151,14 @@ C {lab_pin.sym} 0 1250 0 0 {name=l91 lab=v18}
 C {lab_pin.sym} 0 1310 0 0 {name=l92 lab=v19}
 C {sg13g2_pr/rppd.sym} 400 1280 0 0 {name=R21 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1250 0 0 {name=l93 lab=v19}
-C {lab_pin.sym} 400 1310 0 0 {name=l94 lab=vss}
+C {lab_pin.sym} 400 1310 0 0 {name=l94 lab=vfoot}
 C {sg13g2_pr/cap_cmim.sym} 800 1280 0 0 {name=C2 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1250 0 0 {name=l95 lab=vcm}
 C {lab_pin.sym} 800 1310 0 0 {name=l96 lab=vss}
 T {0.5 pF steadies vcm against CMFB kickback} 740 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1280 0 0 {name=MN12 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1250 0 0 {name=l97 lab=vfoot}
+C {lab_pin.sym} 1180 1280 0 0 {name=l98 lab=en33}
+C {lab_pin.sym} 1220 1310 0 0 {name=l99 lab=vss}
+C {lab_pin.sym} 1220 1280 0 0 {name=l100 lab=vss}
+T {divider foot: en33 is low with AVDD off, so VREF alone draws nothing; its drop matches MP4} 1140 1350 0 0 0.2 0.2 {}
