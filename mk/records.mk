@@ -1,6 +1,6 @@
 # Recorded runs too long for CI; their results go into doc/design_notes.md
 
-.PHONY: crossed wake-mismatch dc-ramp FORCE
+.PHONY: crossed wake-mismatch dc-ramp dc-common-mode FORCE
 
 # each block's shortest bench at the crossings of the specification's ranges,
 # a bench to a job: make -j6 crossed
@@ -23,3 +23,9 @@ wake-mismatch: all
 dc-ramp: all
 	signoff sim $(CONFIG) dc_ramp --corner tt --samples 0
 	tclsh scripts/dc.tcl build/signoff/krimo.sim.dc_ramp/spec/dc_ramp/tt 104e-6
+
+# the dc bench at both ends of the input common-mode range, at the two corners where
+# the input switches and ota1's input pair have the least headroom
+dc-common-mode: all
+	signoff sim $(CONFIG) dc --corner slow_cold,fast_hot --samples 0 --at vin=-1.0,1.0 --at vcm_in=1.0,1.5
+	tclsh scripts/samples.tcl build/signoff/krimo.sim.dc/spec/dc transfer_pct err_pct offset_mv x1_max_v trim_code

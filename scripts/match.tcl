@@ -24,17 +24,22 @@ proc match_gap {model transistors} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
+        # The whole-macro run is the long one, so it goes first and the block
+        # benches run beside it.
+        set whole [params::start dc_steps dc_steps]
         set parameters [params::extract]
         set folder [file join $::env(SIGNOFF_DIR) model]
         file mkdir $folder
         params::write $parameters [file join $folder parameters.txt]
+        params::finish $whole {}
+        set steps [params::step_transfers [params::folder dc_steps]]
         set model [dict create]
         set transistors [dict create]
         foreach vin {-1.0 0.0 1.0} name {m1 0 p1} {
             set record [model::run $folder $parameters [list dc $vin] \
                 [expr {int(ceil($::model::window_start_ns / 500.0)) + $::model::window_periods + 8}] 1 dc_$name]
             dict set model $vin [dict get [model::transfer $record $vin] transfer_pct]
-            dict set transistors $vin [dict get [params::transistor_transfer $vin] transfer_pct]
+            dict set transistors $vin [dict get $steps $vin transfer_pct]
         }
         set gap [match_gap $model $transistors]
     } message]} {

@@ -150,6 +150,11 @@ proc ::params::folder {name} {
 
 # Write a deck into its own folder, run it on one thread, and return the wanted figures
 proc ::params::run {name bench wanted {replacements {}}} {
+    return [params::finish [params::start $name $bench $replacements] $wanted]
+}
+
+# Write a deck into its own folder and start ngspice on it in the background
+proc ::params::start {name bench {replacements {}}} {
     set place [params::environment]
     lassign [params::body $bench $replacements] title body
     params::check_cells $body [dict get $place netlist]
@@ -169,11 +174,18 @@ proc ::params::run {name bench wanted {replacements {}}} {
     close $handle
 
     set here [pwd]
-    set start [clock milliseconds]
     cd $folder
-    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    set pipe [open [list | ngspice -b $deck > $log 2>@1] r]
     cd $here
-    puts [format "run %s: %.1f s" $name [expr {([clock milliseconds] - $start) / 1000.0}]]
+    return [dict create name $name pipe $pipe log $log start [clock milliseconds]]
+}
+
+# Wait for a run that params::start began, check its log and return the wanted figures
+proc ::params::finish {job wanted} {
+    set name [dict get $job name]
+    set log [dict get $job log]
+    set status [catch {close [dict get $job pipe]} message]
+    puts [format "run %s: %.1f s" $name [expr {([clock milliseconds] - [dict get $job start]) / 1000.0}]]
     set handle [open $log]
     set output [read $handle]
     close $handle
@@ -378,11 +390,21 @@ proc ::params::write {parameters path} {
 
 # Signed DC transfer error of the whole macro on transistors at one input, from the dc
 # bench's deck and window as scripts/dc.tcl takes them: transfer_pct in % FS and offset_mv
-proc ::params::transistor_transfer {vin} {
-    params::number vin $vin
-    params::run dc_$vin dc {} [list {^\.param vin=1\.0 vcm_in=1\.25$} ".param vin=$vin vcm_in=1.25"]
-    set offset [dict get [measure::dc_run [params::folder dc_$vin] 8e-6] offset_mv]
-    return [dict create transfer_pct [params::signed_transfer $offset] offset_mv $offset]
+# The transistors' transfer at -1, 0 and +1 V from one run of the dc_steps deck, whose
+# 8 us windows start at 6, 15 and 24 us: {vin {transfer_pct offset_mv}}
+proc ::params::step_transfers {folder} {
+    set result [dict create]
+    foreach vin {-1.0 0.0 1.0} from {6e-6 15e-6 24e-6} {
+        set figures [measure::dc_run $folder $from]
+        set table [measure::read_table [file join $folder dc.dat] {outp outn vref x1p x1n x2p x2n power vinref rst33 avdd trim33_2 trim33_1 trim33_0}]
+        set applied [measure::average [dict get $table time] [dict get $table vinref] $from [expr {$from + 8e-6}]]
+        if {abs($applied - $vin) > 1e-6} {
+            error [format "params: the dc_steps window from %.1f us holds %.4g V, not %s V" [expr {$from * 1e6}] $applied $vin]
+        }
+        set offset [dict get $figures offset_mv]
+        dict set result $vin [dict create transfer_pct [params::signed_transfer $offset] offset_mv $offset]
+    }
+    return $result
 }
 
 # dc.tcl's transfer_pct with its sign: the corrected input less the true one, in % FS

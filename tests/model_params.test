@@ -266,6 +266,47 @@ test transfer-missing {a run without its table fails} -body {
     measure::dc_run [file join $work empty] 8e-6
 } -returnCodes error -match glob -result {*no table*}
 
+# A dc_steps table: outp - outn is y[k] volts in window k (6, 15 and 24 us on), x1 flat
+proc steps_folder {name inputs outputs} {
+    set folder [file join $::work $name]
+    file mkdir $folder
+    set handle [open [file join $folder dc.dat] w]
+    puts $handle "time v(outp) v(outn) v(vref) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) power v(vinref) v(xdut.rst33) v(avdd) v(xdut.trim33_2) v(xdut.trim33_1) v(xdut.trim33_0)"
+    set rows {{0 0} {4e-6 0} {5e-6 0} {14.4e-6 0} {14.5e-6 1} {23.4e-6 1} {23.5e-6 2} {32e-6 2}}
+    foreach row $rows {
+        lassign $row time window
+        set reset [expr {$time < 4e-6 ? 3.3 : 0.0}]
+        set y [lindex $outputs $window]
+        puts $handle "$time [expr {1.25 + $y / 2}] [expr {1.25 - $y / 2}] 2.5 1.25 1.25 1.25 1.25 0.004 [lindex $inputs $window] $reset 3.3 3.3 0 0"
+    }
+    close $handle
+    return $folder
+}
+
+test steps-known {each window's signed transfer, with the input of its own window} -body {
+    # y = -0.98, 0.0 and 1.02 V, so y/G = -0.964923, 0 and 1.004308 V
+    set result [params::step_transfers [steps_folder steps {-1.0 0.0 1.0} {-0.98 0.0 1.02}]]
+    list [near [dict get $result -1.0 transfer_pct] [expr {100 * (1 - 0.98 * 64 / 65.0) / 2}] 1e-9] \
+        [near [dict get $result 0.0 transfer_pct] 0.0 1e-12] \
+        [near [dict get $result 1.0 transfer_pct] [expr {100 * (1.02 * 64 / 65.0 - 1) / 2}] 1e-9]
+} -result {1 1 1}
+
+test steps-order {swapped steps read with swapped signs, each in its own window} -body {
+    set result [params::step_transfers [steps_folder swapped {-1.0 0.0 1.0} {-1.02 0.0 0.98}]]
+    list [expr {[dict get $result -1.0 transfer_pct] < 0}] [expr {[dict get $result 1.0 transfer_pct] < 0}] \
+        [near [dict get $result -1.0 transfer_pct] [expr {-100 * (1.02 * 64 / 65.0 - 1) / 2}] 1e-9]
+} -result {1 1 1}
+
+test steps-wrong-input {a window that holds another input fails} -body {
+    params::step_transfers [steps_folder late {-1.0 -1.0 1.0} {-1.0 -1.0 1.0}]
+} -returnCodes error -match glob -result {*window from 15.0 us holds -1 V, not 0.0 V}
+
+test steps-missing {a run without its table fails} -body {
+    file delete -force [file join $work nosteps]
+    file mkdir [file join $work nosteps]
+    params::step_transfers [file join $work nosteps]
+} -returnCodes error -match glob -result {*no table*}
+
 test extract-outside {outside signoff the extraction fails} -body {
     set saved [array get ::env SIGNOFF_*]
     foreach name [array names ::env SIGNOFF_*] {

@@ -1671,3 +1671,57 @@ iterations and moved transfer_pct by 0.0001 % FS, but with the smooth clock it
 stopped 2.6 ns after a rising edge, where the comparators regenerate, so the
 configurations keep gear. A larger iteration limit changed nothing: the rejected
 steps fail the truncation test, not the Newton solve.
+
+## The match bench's transistor side in one run
+
+The match bench ran the dc deck three times in a row at each corner (-1, 0 and +1 V,
+16 µs each), which made it the longest serial chain of CI. It now runs
+`benches/dc_steps.sp` once: one power-up, then -1, 0 and +1 V with the dc bench's
+own 8 µs window and charge-corrected estimate from 6, 15 and 24 µs, 32 µs in all
+against 48. The whole-macro run starts first, in the background, and the block
+benches for the model's parameters run beside it.
+
+The figures move a little, because a window that starts soon after a step sees a
+larger change of x1, and the estimator corrects it with the nominal Rin·C1 rather
+than the trimmed one. At tt (`signoff sim signoff/krimo.toml match --corner tt`) the
+transistors read +0.0313, +0.0295 and +0.0129 % FS at -1, 0 and +1 V, where the
+dc bench reads 0.031, 0.000 and 0.031 % in its own runs, and dc_pct is 0.045 % FS
+against the 0.5 % row (0.0005 % before). The run took 1588 CPU-seconds on a machine
+loaded with about twice as many jobs as cores.
+
+## A power-on reset that watches all three supplies: first attempt
+
+The power-on reset must release en_q only when AVDD (2.55 to 2.95 V, set by AVDD
+devices alone), DVDD (0.85 to 1.05 V) and VREF (about 2.2 V) are all valid, keep
+en_q below 0.3·DVDD until then for any order of ramps, and give the level shifters
+a DVDD-valid signal (dok33) in the AVDD domain. A first design was drawn and run at
+tt only, and it does not work yet, so the landed macro keeps the old reset and the
+cases stay open in the pending list. What it taught, for the next attempt:
+
+- We chose an HBT ΔVBE reference (about 20 nA a branch, rhigh resistors) over a
+  threshold referenced to AVDD alone, because the old MOS detector moved its trip
+  by 0.38 V over the corners at tens of nA, while the reference moved by about
+  20 mV over -40 to 125 °C and 3 mV over process (scratch DC sweeps). It costs about
+  4.2 mm of 0.5 µm rhigh and nine HBTs, and it must start at 2.3 V of AVDD.
+- Dividers of equal LV NMOS cells with bulk tied to source give exact ratios at any
+  current, but need isolated p-wells, which were not checked in the kit.
+- A PMOS-input comparator's "bad" output rises only to its input plus one Vsg when
+  the supply it watches is at 0 (about 0.7 V), so the HV inverter after it
+  conducts straight through. That one fault gave 52 µA from AVDD with AVDD alone,
+  dok33 at 0.37 V with DVDD lost, and dips to 0.55 V of DVDD and 2.45 V of AVDD
+  that did not re-arm. NMOS-input comparators with a PMOS mirror load swing fully
+  both ways and read "bad" when their supply is at 0.
+- The reference took 25 µs (tt) to 54 µs (ss, -40 °C) to settle, and until then a
+  comparator can call a supply good against a low reference: it needs a
+  reference-ready gate. The mirror size that matching wants (σ of the AVDD trip 63
+  to 73 mV over 8 samples with the small one) kept the core from starting at 2.3 V.
+- With the HBTs' self-heating on and the 10 fF shunt, the bench stopped at an HBT
+  with 'timestep too small'; without the shunt it ran.
+- Its bench, nine cases of several steps up to 1 ms each with a 20 ns step limit,
+  took 22 to 25 CPU-minutes a corner, far too much for CI. The step limit comes from
+  the print step of `tran 20n 1030u` and can be much larger on slow ramps.
+
+The level shifter that dok33 would reset was also redrawn: ten transistors in place
+of thirteen, outb taken from the latch node, the latch's foot switched off by dok33
+while a PMOS holds outb high, and rst sent up inverted so that rst33 is an outb and
+stays high under reset. It waits for a working dok33 before it goes into the macro.
