@@ -175,7 +175,7 @@ proc ::params::start {name bench {replacements {}}} {
 
     set here [pwd]
     cd $folder
-    set pipe [open [list | ngspice -b $deck > $log 2>@1] r]
+    set pipe [open [list | ngspice -b $deck > $log 2>@1] w]
     cd $here
     return [dict create name $name pipe $pipe log $log start [clock milliseconds]]
 }
