@@ -131,13 +131,16 @@ list.
 | `make -j6 crossed` | each block's shortest bench at the crossed corners of `corners/crossed.toml`, into `build/crossed/crossed.md` |
 | `make wake-mismatch` | the wake bench over 8 mismatch samples at tt, a row per sample |
 | `make dc-ramp` | the dc bench after a 100 µs AVDD ramp with en tied high |
+| `make dc-common-mode` | the dc bench at 1.0 and 1.5 V of input common mode, ±1 V, at slow_cold and fast_hot, a row per run |
 | `make flow` | the logic through the kit's stock OpenROAD flow into `build/flow`, on two cores (`FLOW_CORES`), about 1.5 minutes |
 | `make model-idle` | the model's idle tones at the twelve offsets that the offset row measured, with the parameters measured at tt |
 | `make curves` | the datasheet curves from their runs at tt (wake bench, match bench, model sweep) |
 | `make params CORNER=tt` | the real-number model's parameters from the block benches at one corner, about 2 minutes |
 
 `.ci/run` runs `make test` and then `signoff run` on every configuration in
-`signoff/`, and prints the pending list and its own time.
+`signoff/`, and prints the pending list, then the CPU time of its simulations by
+bench (each ngspice run prints its own, through `scripts/run_cpu.tcl`), the CPU
+time of all its processes and its wall time.
 
 ## Layout of the repository
 

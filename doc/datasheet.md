@@ -31,7 +31,7 @@ differential duty of 0.4063 and -1 dBFS gives a code swing of about ±2.9.
 
 | pin | direction | domain | function |
 |---|---|---|---|
-| inp, inn | input | analog, 1.0 to 1.5 V common mode | differential audio input, 2 V peak full scale, 20 kΩ to a virtual ground per side |
+| inp, inn | input | analog, 1.25 V common mode | differential audio input, 2 V peak full scale, 20 kΩ to a virtual ground per side |
 | outp, outn | output | VREF | BD-modulated PWM at 2 MHz, 0 to VREF |
 | en | input | DVDD | enable, high to run; a low level powers the macro down |
 | clk | input | DVDD | 16 MHz clock, running whenever en is high |
@@ -49,7 +49,7 @@ differential duty of 0.4063 and -1 dBFS gives a code swing of about ±2.9.
 | VREF | | 2.5 | | V |
 | junction temperature | -40 | 27 | 125 | °C |
 | clock frequency | | 16 | | MHz |
-| input common mode | 1.0 | 1.25 | 1.5 | V |
+| input common mode (as simulated) | | 1.25 | | V |
 | input source impedance per side (as simulated) | | 10 | | Ω |
 | load on outp and outn (as simulated) | | 1 | | pF |
 
@@ -136,7 +136,20 @@ already settles within 1 % of full scale at zero input.
 
 A low en powers everything down at once. The clock may keep running in
 power-down (the power-down current is measured that way). Every power-up, and
-every supply dip, ends in a full hold and a new trim.
+every supply dip of AVDD or DVDD, ends in a full hold and a new trim.
+
+The power-up conditions that were simulated are these, and only these:
+
+| case | AVDD | DVDD | VREF | en | where |
+|---|---|---|---|---|---|
+| all supplies together | 1 µs ramp from 0 | 1 µs ramp | 1 µs ramp | follows DVDD | dc bench, every corner |
+| supplies first, then en | 100 ns ramp | 100 ns ramp | 100 ns ramp | rises at 1 µs | wake bench, every corner |
+| slow AVDD | 100 µs ramp | 1 µs ramp | 1 µs ramp | follows DVDD | `make dc-ramp`, tt |
+
+The power-on reset watches AVDD and DVDD but not VREF, so VREF must be valid before
+en rises (or before the later of AVDD and DVDD when en is tied high), because the
+trim is taken against it. Losing DVDD while AVDD stays up does not power the
+analog blocks down. The input common mode was simulated at 1.25 V only.
 
 ## Curves
 
