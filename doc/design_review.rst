@@ -5,7 +5,9 @@ The plan was reviewed twice before design work: once against the
 specification as a whole (R1 to R10), and once more by reading the plan and
 the specification for sequencing and timing faults (S1 to S5). It was reviewed
 again at the first whole-macro landing, with the transistor netlists, the dc
-waveforms and a behavioural model of the loop at hand (L1 to L12). Each row
+waveforms and a behavioural model of the loop at hand (L1 to L12), and once more at
+the whole-specification landing, against the supplies a car's power-up can make
+and the cost of CI (M1 to M5, M12, M17 and M18 so far). Each row
 below is a failing case that held for the plan, with the fix and the test or
 run that covers it. A covering run that is not built yet is listed in
 ``signoff/pending``.
@@ -211,3 +213,64 @@ run that covers it. A covering run that is not built yet is listed in
      - krimo_cmpt samples its inputs before it fires, with offset σ well
        under 5 mV.
      - cmpt bench over 8 samples; ``tune_residual_mismatch`` row.
+   * - M1
+     - The power-on reset's AVDD trip follows DVDD: 2.42 V at ff, 125 °C, bcs with
+       DVDD at 1.08 V, and no release at all at ss, -40 °C, AVDD 3.0 V with DVDD
+       1.32 V.
+     - high
+     - Not mended yet. A reset with an HBT reference and AVDD-only dividers was
+       drawn and run at tt; its comparators cannot read "bad" with their supply at
+       0, so it stays out of the macro (design notes).
+     - ``por_supplies`` and ``por_avdd_fast_low`` in ``signoff/pending``.
+   * - M2
+     - en_q is undefined while DVDD ramps with AVDD off (0.55 V at ss, -40 °C,
+       bcs), a figure the 10 fF shunt decided.
+     - medium
+     - Not mended yet; the shunt is gone (M5), so the figure is no longer set by it.
+     - ``por_cold_bcs`` and ``por_supplies`` in ``signoff/pending``.
+   * - M3
+     - Losing DVDD leaves every lsup high, so en33 stays high and the OTAs draw
+       about 1.75 mA.
+     - high
+     - Not mended yet. A ten-transistor lsup with a dok33 reset is drawn and waits
+       for a reset that gives dok33.
+     - ``dok33`` and ``lsup_dvdd_loss`` in ``signoff/pending``.
+   * - M4
+     - One supply alone draws current: the armed DVDD detector 9 to 19 µA with AVDD
+       off, and the VCM divider 2.5 µA from VREF alone.
+     - medium
+     - The VCM divider has an NMOS foot on en33 (VREF alone 0.0006 µA at
+       fast_hot). The DVDD detector waits for the new reset.
+     - bias bench ``i_vref_alone_ua``; ``one_supply`` in ``signoff/pending``.
+   * - M5
+     - A 10 fF shunt on every node stood in for a fix of 'timestep too small' at
+       a comparator strobe.
+     - medium
+     - No shunt in any configuration. th and tune are registered in XSPICE
+       flip-flops on the falling clock edge before the co-simulated logic, 5 ns
+       after the edge because the shim drops inputs in a step it truncates, and
+       every comparator carries 1 fF of estimated wiring on its internal nets,
+       without which the dc run at tt and -1 V stopped at 10.709 µs.
+     - cosim bench (unchanged duty and centring figures); every whole-macro run
+       of CI without the shunt.
+   * - M12
+     - The input common-mode range of 1.0 to 1.5 V is claimed but was simulated
+       at 1.25 V only.
+     - medium
+     - The datasheet gives 1.25 V until the ends are recorded.
+     - ``make dc-common-mode``; ``input_common_mode`` in ``signoff/pending``.
+   * - M17
+     - The power-on reset does not watch VREF, so a soft-started VREF can leave
+       the trim at 000 or 111.
+     - high
+     - Not mended yet (see M1). The datasheet asks for VREF before en.
+     - ``por_supplies`` in ``signoff/pending``.
+   * - M18
+     - CI failed on a slower machine of the same kind: 7446 s, 744 core-minutes,
+       the match bench's three serial whole-macro runs timed out.
+     - high
+     - CI prints its core-minutes by bench. The match bench takes its three
+       inputs from one stepped run beside its block benches, and the shunt's
+       removal saves 6 % of every transient's iterations. The 40 % target is not
+       met.
+     - ``.ci/run`` report; ``run_time`` in ``signoff/pending``.

@@ -1725,3 +1725,11 @@ The level shifter that dok33 would reset was also redrawn: ten transistors in pl
 of thirteen, outb taken from the latch node, the latch's foot switched off by dok33
 while a PMOS holds outb high, and rst sent up inverted so that rst33 is an outb and
 stays high under reset. It waits for a working dok33 before it goes into the macro.
+Its first cut (levels bench, four corners, a bench that ties dok33 to AVDD) resets in
+2.4 to 4.1 ns whatever DVDD does, and switches at DVDD's 0.85 V trip, where the old
+cell with 6 µm pull-downs did not switch at slow_cold; with outb taken from the latch
+node, en33b's 200 fF slows en's falling edge to 10.6 to 17.5 ns. The tune bench was
+also run with each supply at its trip, four tunes in one transient: the trim codes
+stay those of the corner, but with AVDD at 2.55 V the measured Rin·C1 rises by about
+1.5 % at every corner, which takes slow_cold to 6.05 % against the ±5 % row. Its
+cause is not traced.
