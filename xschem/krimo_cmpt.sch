@@ -194,3 +194,49 @@ C {lab_pin.sym} 3620 930 0 0 {name=l133 lab=qb_1}
 C {lab_pin.sym} 3580 960 0 0 {name=l134 lab=q}
 C {lab_pin.sym} 3620 990 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 3620 960 0 0 {name=l136 lab=vss}
+T {estimated wiring, about 10 um of metal on each internal net} -60 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1400 0 0 {name=CW1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 1370 0 0 {name=lw1 lab=strobe}
+C {lab_pin.sym} 0 1430 0 0 {name=lw2 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 1400 0 0 {name=CW2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 300 1370 0 0 {name=lw3 lab=strobe_1}
+C {lab_pin.sym} 300 1430 0 0 {name=lw4 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 1400 0 0 {name=CW3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 600 1370 0 0 {name=lw5 lab=strobe_2}
+C {lab_pin.sym} 600 1430 0 0 {name=lw6 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 1400 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 900 1370 0 0 {name=lw7 lab=tail}
+C {lab_pin.sym} 900 1430 0 0 {name=lw8 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 1400 0 0 {name=CW5 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1200 1370 0 0 {name=lw9 lab=d1}
+C {lab_pin.sym} 1200 1430 0 0 {name=lw10 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 1400 0 0 {name=CW6 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1500 1370 0 0 {name=lw11 lab=d2}
+C {lab_pin.sym} 1500 1430 0 0 {name=lw12 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 1400 0 0 {name=CW7 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1800 1370 0 0 {name=lw13 lab=o1}
+C {lab_pin.sym} 1800 1430 0 0 {name=lw14 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2100 1400 0 0 {name=CW8 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2100 1370 0 0 {name=lw15 lab=o2}
+C {lab_pin.sym} 2100 1430 0 0 {name=lw16 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2400 1400 0 0 {name=CW9 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2400 1370 0 0 {name=lw17 lab=o1b}
+C {lab_pin.sym} 2400 1430 0 0 {name=lw18 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2700 1400 0 0 {name=CW10 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2700 1370 0 0 {name=lw19 lab=o2b}
+C {lab_pin.sym} 2700 1430 0 0 {name=lw20 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3000 1400 0 0 {name=CW11 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3000 1370 0 0 {name=lw21 lab=q}
+C {lab_pin.sym} 3000 1430 0 0 {name=lw22 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3300 1400 0 0 {name=CW12 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3300 1370 0 0 {name=lw23 lab=qb}
+C {lab_pin.sym} 3300 1430 0 0 {name=lw24 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3600 1400 0 0 {name=CW13 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3600 1370 0 0 {name=lw25 lab=q_1}
+C {lab_pin.sym} 3600 1430 0 0 {name=lw26 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3900 1400 0 0 {name=CW14 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3900 1370 0 0 {name=lw27 lab=q_2}
+C {lab_pin.sym} 3900 1430 0 0 {name=lw28 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4200 1400 0 0 {name=CW15 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 4200 1370 0 0 {name=lw29 lab=qb_1}
+C {lab_pin.sym} 4200 1430 0 0 {name=lw30 lab=vss}

@@ -1643,7 +1643,10 @@ transistors' own, which a drawn StrongARM never has. With 1 fF of estimated wiri
 on each (the kit's cparasitic, about 10 µm of metal) the same run went through,
 as it did with 3 fF. Its decision time at 1 mV and slow_cold went from 1.02 to
 1.09 ns (cmp bench). A trapezoidal run without the wiring also went through, and
-the configurations keep gear (see below).
+the configurations keep gear (see below). The tune comparator had the same gap:
+the dc run at fast_hot and +1 V stopped at 2.12273 µs, 8.5 ns after the falling
+edge that raises clk_t, in two runs out of two, and went through with 1 fF on each
+of krimo_cmpt's fifteen internal nets.
 
 ## Where a whole-macro run spends its time
 
