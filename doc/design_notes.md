@@ -1736,3 +1736,34 @@ also run with each supply at its trip, four tunes in one transient: the trim cod
 stay those of the corner, but with AVDD at 2.55 V the measured Rin·C1 rises by about
 1.5 % at every corner, which takes slow_cold to 6.05 % against the ±5 % row. Its
 cause is not traced.
+
+## CI's cost
+
+`.ci/run` now ends with a report of its simulations' CPU time by bench, summed from
+the `cpu time:` line that every ngspice run writes into its own log
+(`scripts/run_cpu.tcl` reads ngspice's user and system time from /proc), beside the
+CPU time of every process it started (bash's `times`) and its wall time. Logic,
+flow, layout and the model's Icarus runs appear only in the second figure.
+
+**The landed revision.** Its `.ci/run`, started in a clean clone at the beginning of
+this revision's work, shared the machine with other jobs (a load of 10 to 22 on 8
+cores) and was stopped after 2 h 53 min, when it had used 511 core-minutes: the rows
+of `signoff/krimo.toml` were all done, nine of them with runs that had hit the
+30-minute wall-clock limit under that load, its planted faults were part way
+through, and `signoff/krimo_int1.toml` had not started. The whole figure is
+therefore more than 511 core-minutes on this machine, and not comparable second for
+second with a run on a quiet one.
+
+**This revision.** In a clean-clone run on the same machine with nothing else
+running, each 16 µs dc run took 508 to 672 CPU-seconds (8.5 to 11.2 minutes) at tt,
+slow_cold and slow_hot, by its own `cpu time:` line, against 205 s for the same run
+in the notes above on the machine of the previous revision. The 12 dc runs, 12
+offset samples, 12 wake runs of 26 µs and 4 stepped match runs of 32 µs make up
+most of CI's work, so CI takes several hundred core-minutes here, and `.ci/run`
+prints the exact figure by bench at its end.
+
+The 40 % target (about 120 core-minutes on the machine that landed the previous
+revision) is not met: the whole-macro transients are most of the work, and the two
+cuts of this revision, the shunt's removal and the match bench's single stepped run,
+take off only a part of it. The next cut has to make each transient cheaper (see
+Where a whole-macro run spends its time).
