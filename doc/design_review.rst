@@ -226,7 +226,7 @@ run that covers it. A covering run that is not built yet is listed in
      - en_q is undefined while DVDD ramps with AVDD off (0.55 V at ss, -40 °C,
        bcs), a figure the 10 fF shunt decided.
      - medium
-     - Not mended yet; the shunt is gone (M5), so the figure is no longer set by it.
+     - Not mended yet, and the shunt that decides the figure is still there (M5).
      - ``por_cold_bcs`` and ``por_supplies`` in ``signoff/pending``.
    * - M3
      - Losing DVDD leaves every lsup high, so en33 stays high and the OTAs draw
@@ -246,13 +246,15 @@ run that covers it. A covering run that is not built yet is listed in
      - A 10 fF shunt on every node stood in for a fix of 'timestep too small' at
        a comparator strobe.
      - medium
-     - No shunt in any configuration. th and tune are registered in XSPICE
-       flip-flops on the falling clock edge before the co-simulated logic, 5 ns
-       after the edge because the shim drops inputs in a step it truncates, and
-       every comparator carries 1 fF of estimated wiring on its internal nets,
-       without which the dc run at tt and -1 V stopped at 10.709 µs.
-     - cosim bench (unchanged duty and centring figures); every whole-macro run
-       of CI without the shunt.
+     - Not mended yet. th and tune are registered in XSPICE flip-flops on the
+       falling clock edge before the co-simulated logic (5 ns after the edge,
+       because the shim drops inputs in a step it truncates), and both
+       comparators carry 1 fF of estimated wiring on their internal nets, which
+       ended the stops at tt -1 V (10.709 µs) and fast_hot +1 V (2.123 µs). A
+       third stop (slow_cold +1 V, 4.96 µs) remained, so the shunt stays until
+       its cause is found.
+     - cosim bench (unchanged duty and centring figures); ``shunt`` in
+       ``signoff/pending``.
    * - M12
      - The input common-mode range of 1.0 to 1.5 V is claimed but was simulated
        at 1.25 V only.
@@ -270,7 +272,6 @@ run that covers it. A covering run that is not built yet is listed in
        the match bench's three serial whole-macro runs timed out.
      - high
      - CI prints its core-minutes by bench. The match bench takes its three
-       inputs from one stepped run beside its block benches, and the shunt's
-       removal saves 6 % of every transient's iterations. The 40 % target is not
-       met.
+       inputs from one stepped run beside its block benches. The 40 % target is
+       not met.
      - ``.ci/run`` report; ``run_time`` in ``signoff/pending``.

@@ -62,8 +62,8 @@ slow_hot (ss, 3.0 V, 1.08 V, -40 and 125 °C, wcs passives) and fast_hot (ff, 3.
 Each row is a row of the specification. Typical is the tt figure and worst is the
 worst over the four corners (or over the mismatch samples where the row has
 them). The transistor figures come from the signoff run of revision b3e6041
-(`signoff run signoff/krimo.toml`, CI), which still simulated with 10 fF on every
-node; the present circuit has none and moves them a little. The first integrator is simulated from
+(`signoff run signoff/krimo.toml`, CI). The present circuit adds estimated wiring
+inside its two comparators, which moves them a little. The first integrator is simulated from
 its extracted layout and every other block from its schematic. The model figures
 come from the model bench in the same run: the real-number SystemVerilog model
 with its parameters measured by the block benches at each corner.

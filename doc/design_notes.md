@@ -1607,11 +1607,11 @@ and the c2_fixed_part fault reruns the model bench at four corners, two at a
 time. The rest of the overrun can only come from a cheaper whole-macro transient,
 which stays on the pending list (run_time).
 
-## Decisions registered before the logic, and no shunt
+## Decisions registered before the logic, and the shunt
 
-**The shunt is gone.** Every configuration ran with `.option cshunt=1e-14`, 10 fF
-on every node, because about one whole-macro run in eight stopped with 'timestep
-too small' at a comparator strobe. The cause is the co-simulation: ngspice
+**The shunt could not go yet.** Every configuration runs with `.option
+cshunt=1e-14`, 10 fF on every node, because about one whole-macro run in eight
+stopped with 'timestep too small' at a comparator strobe. The cause is the co-simulation: ngspice
 rejects steps while the comparators regenerate, and the Verilated logic, which
 cannot take an event back, had already seen th change inside such a step. The
 logic wrapper now registers th[7:0] and tune in XSPICE flip-flops (d_dff) on the
@@ -1622,7 +1622,9 @@ cmp bench) and lsdn fit that half clock with a wide margin. XSPICE's own
 flip-flops take part in ngspice's step rejection, so the logic now only sees
 events at clock edges. Without the shunt the 16 µs dc run at tt and +1 V took 6 %
 fewer Newton iterations (60 839 against 64 601) and 9 % fewer time points, and
-transfer_pct moved from 0.03115 % to 0.03129 % FS.
+transfer_pct moved from 0.03115 % to 0.03129 % FS. The registers did not end the
+stops, though, as the next entries show, and the shunt is back in the
+configurations until their cause is found.
 
 **The first register version lost codes.** With the flops answering 1 ps after the
 edge, the cosim bench played +3 for every code after its +3 step (duty_err_slots
@@ -1647,6 +1649,15 @@ the configurations keep gear (see below). The tune comparator had the same gap:
 the dc run at fast_hot and +1 V stopped at 2.12273 µs, 8.5 ns after the falling
 edge that raises clk_t, in two runs out of two, and went through with 1 fF on each
 of krimo_cmpt's fifteen internal nets.
+
+**A third stop, and the shunt back.** With both comparators wired, a clean-clone CI
+run without the shunt lost the dc run at slow_cold and +1 V at 4.9596 µs (1.85 ns
+after a rising edge, cause unrecorded), a run that had gone through before the tune
+comparator was wired. The wiring moves the trajectories but does not remove the
+cause, which we have not found inside ngspice. In the landed revision's CI run with
+the shunt no run stopped this way (several did time out on the loaded machine
+before they finished), so the shunt stays in both configurations, and the
+case is open in the pending list (shunt). The registers and the wiring stay too.
 
 ## Where a whole-macro run spends its time
 
@@ -1755,7 +1766,8 @@ therefore more than 511 core-minutes on this machine, and not comparable second 
 second with a run on a quiet one.
 
 **This revision.** In a clean-clone run on the same machine with nothing else
-running, each 16 µs dc run took 508 to 672 CPU-seconds (8.5 to 11.2 minutes) at tt,
+running, and without the shunt, each 16 µs dc run took 508 to 672 CPU-seconds
+(8.5 to 11.2 minutes) at tt,
 slow_cold and slow_hot, by its own `cpu time:` line, against 205 s for the same run
 in the notes above on the machine of the previous revision. The 12 dc runs, 12
 offset samples, 12 wake runs of 26 µs and 4 stepped match runs of 32 µs make up
@@ -1764,6 +1776,6 @@ prints the exact figure by bench at its end.
 
 The 40 % target (about 120 core-minutes on the machine that landed the previous
 revision) is not met: the whole-macro transients are most of the work, and the two
-cuts of this revision, the shunt's removal and the match bench's single stepped run,
-take off only a part of it. The next cut has to make each transient cheaper (see
+cut of this revision, the match bench's single stepped run, takes off only a part
+of it, and the shunt's removal, worth 6 % of every transient, had to wait. The next cut has to make each transient cheaper (see
 Where a whole-macro run spends its time).
