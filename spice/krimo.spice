@@ -5,8 +5,7 @@
 
 .subckt krimo inp inn outp outn en clk avdd dvdd vref vss
 
-* en reaches the logic only once DVDD and AVDD are valid, so every power-up and every
-* supply dip starts with a hold
+* en reaches the logic only once DVDD and AVDD are valid, so every power-up starts with a hold
 xpor avdd dvdd vss en en_q krimo_por
 
 * code-to-PWM logic with the RC-tune SAR

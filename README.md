@@ -21,7 +21,7 @@ lower loop order and fewer levels.
  rctune: replica Rrep·Crep from VREF ──► cmpt ◄── tap 4        tune ──lsdn──►        │
          chg33, dis33, clkt33, trim33 ◄──────────────────────── lsup ◄──────────────┘
  bias: beta multiplier with static start-up, ib1, ib2, vcm = vref/2
- por: en held low until DVDD and AVDD are valid, and after a dip of either
+ por: en held low until DVDD and AVDD are valid, and after a dip of AVDD to 1.0 V or DVDD to 0.3 V
 ```
 
 In each 500 ns period the quantizer gives a code q from -4 to +4, and in the next

@@ -121,13 +121,13 @@ the zero-input figure suggests.
 ## Power-up and power-down
 
 The en pin reaches the logic through a power-on reset that holds it low until both
-DVDD and AVDD are valid, and again after a dip of either supply. When en rises
-(or the supplies become valid with en tied high) the logic enables the analog
-blocks and holds the integrators in reset for 48 clocks (3 µs). During the hold
-the bias starts and a three-bit SAR trims the first and second integrator's
-capacitor banks against a replica of Rin·C1. Both outputs stay low in the hold,
-and the loop then starts from zero, so the first 16-period window after the hold
-already settles within 1 % of full scale at zero input.
+DVDD and AVDD are valid, and again after a dip of AVDD to 1.0 V or of DVDD to
+0.3 V. When en rises (or the supplies become valid with en tied high) the logic
+enables the analog blocks and holds the integrators in reset for 48 clocks (3 µs).
+During the hold the bias starts and a three-bit SAR trims the first and second
+integrator's capacitor banks against a replica of Rin·C1. Both outputs stay low in
+the hold, and the loop then starts from zero, so the first 16-period window after
+the hold already settles within 1 % of full scale at zero input.
 
 | state | analog blocks | outp, outn | integrators | trim |
 |---|---|---|---|---|
@@ -136,8 +136,10 @@ already settles within 1 % of full scale at zero input.
 | run | on | PWM | running | fixed until the next power-down |
 
 A low en powers everything down at once. The clock may keep running in
-power-down (the power-down current is measured that way). Every power-up, and
-every supply dip of AVDD or DVDD, ends in a full hold and a new trim.
+power-down (the power-down current is measured that way). Every power-up ends in
+a full hold and a new trim, and so does a dip of AVDD to 1.0 V or of DVDD to
+0.3 V. A shallower dip may not re-arm the reset. An AVDD dip to 1.5 V at
+fast_hot does not, nor does a DVDD dip to 0.55 V with edges of 1 µs or slower.
 
 The power-up conditions that were simulated are these, and only these:
 
@@ -178,6 +180,8 @@ First integrator layout (`make png`), 228 µm by 704.8 µm:
 
 ## Limitations
 
+- At ss and -40 °C, with AVDD at 3.0 V and DVDD at 1.32 V, the power-on reset
+  does not release when AVDD ramps up in 100 µs, so the macro never wakes.
 - The bare 16-period window average misses 1 % of full scale at fast_hot and
   slow_hot, as explained above.
 - With mismatch the idle loop toggles in ±1 code pairs, and four of eight
